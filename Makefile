@@ -1,0 +1,45 @@
+# pocketldo build: netlists from the leaf schematics, the sequencer library, tests and sign-off
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/pocketldo.toml
+
+.PHONY: all netlists logic test regulate signoff clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 even when the kit's symbols are not found, so the text it leaves is checked
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(CURDIR)/$(@D) -N $(@F) $<
+	@if grep -q 'IS MISSING' $@; then echo "$@: xschem could not find a symbol"; rm -f $@; exit 1; fi
+	@grep -q '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+logic: build/logic/ldo_seq.so
+
+# vlnggen names its library after a source ending in .v (a .sv leaves '.so'), so it reads a link
+build/logic/ldo_seq.so: rtl/ldo_seq.sv
+	@mkdir -p $(@D)
+	rm -rf $@ $(@D)/ldo_seq_obj_dir
+	ln -sf $(CURDIR)/rtl/ldo_seq.sv $(@D)/ldo_seq.v
+	cd $(@D) && ngspice -b -q vlnggen ldo_seq.v >vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat $(@D)/vlnggen.log; echo "vlnggen left no $@"; exit 1; }
+
+test:
+	tclsh tests/all.tcl
+
+regulate: all
+	signoff sim $(CONFIG) regulate --corner tt
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

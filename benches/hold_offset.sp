@@ -1,0 +1,81 @@
+sample_core with clamp_amp, settled hold offset from +-10 mV starts
+
+* rdiv is the divider output resistance at code 16 (96.7k at tt)
+.param vscale0=1.2 rdiv=97k period=2.56u tstart=1u
+* The drift per pulse is a few uV: reltol=1e-4 moves the settled offset by 0.1 mV,
+* from 1e-5 down it holds to 0.01 mV.
+.options reltol=1e-6 vntol=1e-9 method=gear
+
+* one filter path: divider source, core, clamp with a forced input offset
+.subckt filter_path vh vscale smp smpb holdb bypb ibcl vin vss vos=0
+vsrc src vss {vscale0}
+rsrc src vscale {rdiv}
+xcore vscale vh clo smp smpb holdb vss bypb vin vss sample_core
+vos vhc vh {vos}
+xclamp vhc clo ibcl vin vss clamp_amp
+.ends
+
+* supplies
+vvin vin 0 {vdd}
+vvss vss 0 0
+
+* clamp bias: 1 uA mirrored by PMOS into each IBCL
+iref mref vss 1u
+xmpr mref mref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
+xmb1 ib1 mref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
+xmb2 ib2 mref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
+xmb3 ib3 mref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
+xmb4 ib4 mref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
+xmb5 ib5 mref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
+xmb6 ib6 mref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
+
+* gates at rail levels, 1 ns edges through 1 kohm
+* SMPB low 20 ns; HOLDB high from 20 ns before to 20 ns after
+vgsmpb gsmpb vss pulse({vdd} 0 {tstart-0.5n} 1n 1n 19n {period})
+vgsmp gsmp vss pulse(0 {vdd} {tstart-0.5n} 1n 1n 19n {period})
+vgholdb gholdb vss pulse(0 {vdd} {tstart-20.5n} 1n 1n 59n {period})
+rgsmpb gsmpb smpb 1k
+rgsmp gsmp smp 1k
+rgholdb gholdb holdb 1k
+vbypb bypb vss {vdd}
+
+* pairs started 10 mV above and below VSCALE, clamp offset 0, -6 mV, +6 mV
+xp0 vhp0 vsp0 smp smpb holdb bypb ib1 vin vss filter_path vos=0
+xn0 vhn0 vsn0 smp smpb holdb bypb ib2 vin vss filter_path vos=0
+xpm vhpm vspm smp smpb holdb bypb ib3 vin vss filter_path vos=-6m
+xnm vhnm vsnm smp smpb holdb bypb ib4 vin vss filter_path vos=-6m
+xpp vhpp vspp smp smpb holdb bypb ib5 vin vss filter_path vos=6m
+xnp vhnp vsnp smp smpb holdb bypb ib6 vin vss filter_path vos=6m
+.ic v(vhp0)={vscale0+10m} v(vhn0)={vscale0-10m} v(vhpm)={vscale0+10m} v(vhnm)={vscale0-10m}
++ v(vhpp)={vscale0+10m} v(vhnp)={vscale0-10m}
+
+.control
+save vhp0 vhn0 vhpm vhnm vhpp vhnp vsp0 vsn0 vspm vsnm vspp vsnp smpb
+tran 0.2n 52.2u 0 2n
+let tlast = 1u + 20*2.56u - 100n
+let tprev = tlast - 2.56u
+* drift over the last pulse, at the middle of its step
+* meas keeps about six digits, so VH is measured in uV from its own VSCALE
+foreach pair 0 m p
+  let up = 1e6*(v(vhp$pair) - v(vsp$pair))
+  let un = 1e6*(v(vhn$pair) - v(vsn$pair))
+  meas tran up1 find up at=$&tprev
+  meas tran up2 find up at=$&tlast
+  meas tran un1 find un at=$&tprev
+  meas tran un2 find un at=$&tlast
+  let dp = up2 - up1
+  let dn = un2 - un1
+  let alpha_$pair = (dn - dp)/((up1 + up2)/2 - (un1 + un2)/2)
+  let offset_$pair = 1e-3*((up1 + up2)/2 + dp/alpha_$pair)
+end
+let alpha = alpha_0
+let settled_offset_mv = offset_0
+let settled_offset_m6_mv = offset_m
+let settled_offset_p6_mv = offset_p
+* net charge a cycle and the M capacitance that carries the clamp offset, C_hold 60 pF
+let q_net_fc = 1e-3*settled_offset_mv*alpha*60e-12*1e15
+let c_m_ff = 1e-3*(offset_p - offset_m)/12e-3*alpha*60e-12*1e15
+print alpha alpha_m alpha_p
+print settled_offset_mv settled_offset_m6_mv settled_offset_p6_mv q_net_fc c_m_ff
+.endc
+.end

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand calculation only. A second
+reading of the plan and the specification added four more cases (S1 to S4). Each finding is listed
+with the run that now covers it. "Not covered yet" means exactly that: no run shows the case today.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The pass PMOS inverts. With VH on the error amplifier's + input the loop is positive feedback,
+       VOUT stays at zero and every row fails.
+     - high
+     - VOUT goes to the + input and VH to the - input. The loop is broken at the + input.
+     - ``loop`` prints the DC loop phase and reports ``pm_deg = -180`` unless the feedback is negative;
+       ``regulate`` at tt (function_typ).
+   * - R2
+     - The rhigh resistor's own end capacitance recharges to VSCALE in hold and is dumped on C_hold at
+       each pulse, so alpha is larger than t_on/(R*C_hold) and a model built on R*C is 35 to 80% off.
+     - high
+     - alpha includes C_RO/C_hold. C_hold is 60 pF with R about 330 kohm. The model takes alpha from a
+       switched sample_core run.
+     - ``hold_offset`` prints alpha per period from a switched run. The model rows are not built yet
+       (model_tau and tone_rejection are pending).
+   * - R3
+     - The net channel charge that S1 and S2 leave on RO and M each cycle gives a settled hold offset
+       of q_net*R/t_on, 40 mV per fC at 800 kohm, which breaks the trimmed budget as R drifts.
+     - high
+     - R about 330 kohm (16.5 mV per fC), q_net at most 0.1 fC, dummies on M and RO (see S2).
+     - ``hold_offset`` (row hold_offset_charge) at tt. The supply and temperature crossings are not
+       covered yet.
+   * - R4
+     - M is charged to VH plus the clamp offset in hold and shared onto C_hold at each pulse, a
+       settled offset of Vos*C_M*R/t_on.
+     - high
+     - C_M at most 20 fF, clamp offset sigma at most 2 mV, R about 330 kohm.
+     - ``hold_offset`` with the clamp offset forced to -6 and +6 mV (rows hold_offset_clamp_low and
+       hold_offset_clamp_high); vout_trimmed_mismatch.
+   * - R5
+     - S3's gate came from the SMP shifter's complement, which overlaps S1 and S2 by about 1 ns at
+       each edge at slow_cold.
+     - high
+     - A fourth sequencer output, HOLD, with its own level shifter. S3 opens one clock before SMP and
+       closes one clock after.
+     - ``shift_gap`` prints the gaps between S3's and S1/S2's gate crossings (rows hold_gap_open and
+       hold_gap_close, at least 5 ns).
+   * - R6
+     - Undershoot at fast_hot is 91 to 109 mV with a 0.5 MHz UGF, and raising C_out costs phase
+       margin at 0.1 mA.
+     - high
+     - C_out fixed at 150 pF. The error amplifier's bias follows the load through a sense copy of
+       the pass device.
+     - ``load_step`` (undershoot) and ``loop`` (phase_margin) at every corner.
+   * - R7
+     - Whole rppd units need about 686 instances, and long end sections shift the step across
+       resistor corners because rppd's heads do not follow the sheet.
+     - medium
+     - Tap segments of at least 3 um x 5 um, end sections a few long instances of the same width with
+       heads at most 3% of each section, at most 60 instances.
+     - ``divider`` at every corner with 6 seeds (trim_range, trim_step).
+   * - R8
+     - About 50 whole-circuit transients a sign-off run at 3 minutes each is 2.4 hours.
+     - medium
+     - At most 45 s a whole-circuit transient at slow_cold, both loads in one transient, trim and
+       verify in one ngspice session, the clock kept digital.
+     - The CPU time of each whole-circuit bench at slow_cold, measured with ``signoff sim``, is listed
+       in the README. CI prints its own wall time.
+   * - R9
+     - ldo_bias's budget was the whole start-up allowance, and while VIN is low both level-shifter
+       outputs sat low, turning S3 on with S1, S2 and the bypass.
+     - medium
+     - ldo_bias within 5% by 15 us. The level shifters follow the held reset levels as VIN rises.
+     - ``startup`` with RST_N rising at 0 and at 10 us, printing VH - VSCALE at bypass release;
+       ``bias_start``; ``shift_gap`` prints the shifter states at the end of a VIN ramp.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - A settled VOUT extrapolated from the ratio of successive hold-node drifts amplifies numerical
+       noise about 900 times, so a trim row can pass on an output several mV off.
+     - high
+     - No drift ratio is used. Each whole-circuit run steps the trim code by at least 15 codes after
+       its measuring windows. The two windows give alpha from two values of VSCALE - VH, and the
+       drift in the measuring window over alpha is the part of VH still to settle.
+     - ``scripts/measure.tcl`` with its tests (tests/test_measure.tcl); ``regulate`` and ``trim``
+       print the remaining settling they added.
+   * - S2
+     - Dummies on VH return all their charge within each cycle, so they cannot cancel the net charge
+       that S1 and S2 leave on M and RO.
+     - high
+     - Complement-driven half-size dummies sit on M (one for S1, one for S2) and on RO (for S1), and
+       count in C_M and C_RO.
+     - ``hold_offset`` (row hold_offset_charge).
+   * - S3
+     - A supply ramp with RST_N already high finds the sequencer released: the bypass is off and VH
+       recovers only through the sampled filter, taking milliseconds.
+     - medium
+     - RST_N must be low whenever VIN is below its range, and may rise only once VIN is up or ramping.
+       The rule is in the port table of the README. A VIN detector that resets the sequencer is not
+       built.
+     - Not covered by a run. ``startup`` covers RST_N rising at 0 and at 10 us only.
+   * - S4
+     - The tester has no rule for changing TRIM or for when VOUT is valid, and a reading 1 ms after a
+       code change shows only a third of the step.
+     - medium
+     - TRIM changes only while RST_N is low, and VOUT is read no earlier than five slow-corner tau_eff
+       after the bypass releases. Both rules are in the README's port table and in benches/trim.tcl's
+       procedure, which restarts each run from reset.
+     - ``trim`` (the procedure); the rule itself is a datasheet item.

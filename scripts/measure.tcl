@@ -1,0 +1,101 @@
+# Regulation figures from the measures of a whole-circuit run
+
+namespace eval measure {
+    variable target 1.200
+    variable light_load 1e-4
+    variable window_periods 2
+}
+
+# name = number lines, as ngspice prints .meas results; anything else is ignored
+proc measure::parse {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]} {
+            dict set values [string tolower $name] $value
+        }
+    }
+    return $values
+}
+
+# One measured value, which must exist and be a finite number
+proc measure::get {values name} {
+    if {![dict exists $values $name]} {
+        error "measure '$name' is missing"
+    }
+    set value [dict get $values $name]
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        error "measure '$name' is not a number: '$value'"
+    }
+    return $value
+}
+
+# The hold node moves by alpha*(VSCALE + offset - VH) each period. Two windows with different
+# VSCALE - VH give alpha; the drift in the first window over alpha is what VH still has to move
+# before it settles, and VOUT follows VH at unity gain.
+proc measure::remaining {values} {
+    variable window_periods
+    foreach prefix {light kick} {
+        set start [get $values vh_${prefix}_0]
+        set end [get $values vh_${prefix}_1]
+        set drift($prefix) [expr {($end - $start) / $window_periods}]
+        set error($prefix) [expr {[get $values vscale_$prefix] - ($start + $end) / 2.0}]
+    }
+    set span [expr {$error(kick) - $error(light)}]
+    if {abs($span) < 5e-3} {
+        error "the drift reference window moved VSCALE - VH by only [format %.3g [expr {$span * 1e3}]] mV"
+    }
+    set alpha [expr {($drift(kick) - $drift(light)) / $span}]
+    if {$alpha <= 0 || $alpha > 0.1} {
+        error "alpha per period of [format %.3g $alpha] is not that of a sampled RC filter"
+    }
+    return [dict create alpha $alpha remaining [expr {$drift(light) / $alpha}]]
+}
+
+# Figures of the regulate bench, in the units of the specification
+proc measure::regulate {values} {
+    variable target
+    variable light_load
+    set settle [remaining $values]
+    set remaining [dict get $settle remaining]
+    set worst 0.0
+    foreach load {light heavy} {
+        set settled [expr {[get $values vout_$load] + $remaining}]
+        set worst [expr {max($worst, abs($settled - $target))}]
+    }
+    set ripple [expr {max([get $values ripple_light], [get $values ripple_heavy])}]
+    set iq [expr {-[get $values irail_light] - $light_load}]
+    return [dict create \
+        vout_err_mv [expr {$worst * 1e3}] \
+        ripple_pp_mv [expr {$ripple * 1e3}] \
+        iq_ua [expr {$iq * 1e6}] \
+        alpha [dict get $settle alpha] \
+        settle_remaining_mv [expr {$remaining * 1e3}]]
+}
+
+proc measure::print {figures} {
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+proc measure::read_file {path} {
+    if {![file readable $path]} {
+        error "no ngspice log at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# As a post script: the run's log in $SIGNOFF_DIR
+if {[info exists argv0] && [file tail $argv0] eq "measure.tcl"} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh scripts/measure.tcl LOG"
+        exit 2
+    }
+    if {[catch {measure::print [measure::regulate [measure::parse [measure::read_file [lindex $argv 0]]]]} message]} {
+        puts stderr "regulate: $message"
+        exit 1
+    }
+}

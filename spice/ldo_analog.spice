@@ -1,0 +1,35 @@
+* pocketldo analog core: every analog block of the macro, wired as in the block diagram
+
+.subckt ldo_analog VIN VSS VOUT VREF VDDL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SMP HOLD BYP CLMP
+
+* reference scaling and trim
+Xdivider VREF VSCALE VDDL VIN VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 trim_divider
+
+* gate drive, VDDL to rail
+Xshift_smp VDDL VIN VSS SMP SMP_H SMP_HB level_shift
+Xshift_hold VDDL VIN VSS HOLD HOLD_H HOLD_HB level_shift
+Xshift_byp VDDL VIN VSS BYP BYP_H BYP_HB level_shift
+Xshift_clmp VDDL VIN VSS CLMP CLMP_H CLMP_HB level_shift
+
+* sampled filter and leakage clamp
+Xsample VSCALE VH CLO SMP_H SMP_HB HOLD_HB BYP_H BYP_HB VIN VSS sample_core
+Xclamp VH CLO IBCL VIN VSS clamp_amp
+
+* bias
+Xbias VIN VSS IBEA IBCL ldo_bias
+
+* regulation loop
+Xerror VIN VSS VOUT VH PG IBEA error_amp
+Xpass VIN PG VOUT VSS pass_device
+Xgate_clamp VIN PG CLMP_HB gate_clamp
+
+* wiring between blocks, estimated from the floorplan (C_out and C_hold sit beside their blocks)
+Xwire_vscale VSCALE VSS cparasitic C=8f
+Xwire_vh VH VSS cparasitic C=10f
+Xwire_clo CLO VSS cparasitic C=4f
+Xwire_pg PG VSS cparasitic C=15f
+Xwire_vout VOUT VSS cparasitic C=40f
+Xwire_ibea IBEA VSS cparasitic C=5f
+Xwire_ibcl IBCL VSS cparasitic C=5f
+
+.ends ldo_analog

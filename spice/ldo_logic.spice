@@ -1,0 +1,29 @@
+* ldo_logic: the sequencer in d_cosim, bridged to VDDL levels through the kit's buffers
+* Use one instance a simulation: a second d_cosim instance of the same library crashes ngspice 45.
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.subckt ldo_logic CLK RST_N VDDL VSS SMP HOLD BYP CLMP
+
+* reset in
+arst [RST_N] [rst_d] ldo_logic_adc
+
+* sequencer, input vector [rst_n clk], output vector [smp hold byp clmp]
+aseq [rst_d CLK] [smp_d hold_d byp_d clmp_d] ldo_logic_seq
+
+* ideal levels, so every output is rebuilt by a real buffer on VDDL
+adac [smp_d hold_d byp_d clmp_d] [smp_a hold_a byp_a clmp_a] ldo_logic_dac
+xsmp SMP smp_a VDDL VSS sg13g2_buf_2
+xhold HOLD hold_a VDDL VSS sg13g2_buf_2
+xbyp BYP byp_a VDDL VSS sg13g2_buf_2
+xclmp CLMP clmp_a VDDL VSS sg13g2_buf_2
+
+* A level between in_low and in_high reads as unknown, which d_cosim ignores, so the window
+* is kept narrow around half of VDDL.
+.model ldo_logic_adc adc_bridge(in_low={0.49*vddl} in_high={0.51*vddl}
++ rise_delay=100p fall_delay=100p)
+.model ldo_logic_seq d_cosim(simulation="$ROOT/build/logic/ldo_seq.so" delay=100p)
+.model ldo_logic_dac dac_bridge(out_low=0 out_high={vddl} out_undef={vddl}
++ input_load=1f t_rise=100p t_fall=100p)
+
+.ends ldo_logic

@@ -1,0 +1,78 @@
+# pocketldo
+
+pocketldo is a capless low-noise LDO hard macro for IHP SG13G2. It supplies 1.200 V, trimmed, at
+0.1 to 10 mA to a PLL and clock domain, from a 1.62 to 1.98 V rail over -20 to 100 C, with no
+external capacitor. The reference is scaled and trimmed first, then filtered by a duty-cycled
+sample-and-hold RC, then buffered at unity gain onto VOUT. Because the trim divider sits ahead of
+the filter, its noise is filtered too.
+
+```
+ VREF 1.350 V (bench, through its source impedance)
+   |
+ [trim_divider] rppd string, 32 taps, 5-level PMOS tree <- TRIM[4:0]
+   | VSCALE ~1.2 V                        +----------- [bypass switch] -----------+
+   +--[ R: rhigh ]--RO--[S1]--M--[S2]--VH-----------------------------------------+
+                       |       |         |
+                       |      [S3]<--CLO [clamp_amp] <--+      VH --> [C_hold 60 pF] --> VSS
+          dummies on RO and M, driven by the complement of S1 and S2
+                                         |
+                        VH --> (-)[error_amp]--PG--[pass PMOS]-- VOUT --+-- C_out 150 pF
+                      VOUT --> (+)   | Cc from PG to VOUT               +-- load
+                                 [gate_clamp] --> PG (start-up only)
+ [ldo_bias] constant-gm with start-up: bias for error_amp and clamp_amp
+ CLK 50 MHz, RST_N --> [ldo_seq] (SystemVerilog, VDDL) --> SMP, HOLD, BYP, CLMP
+                   --> sg13g2_buf_2 --> [level_shift] x4 --> rail-level gates
+```
+
+Between pulses the hold capacitor C_hold is isolated and the leakage clamp holds the switches'
+middle node M at VH, so S2 sees no voltage and leaks nothing. Every 2.56 us, S1 and S2 close for
+20 ns and C_hold takes a small share (alpha, about 1e-3) of the difference to VSCALE, which gives an
+effective filter time constant of a few milliseconds. At start-up the bypass switch holds VH at
+VSCALE and the gate clamp limits the pass current until the sequencer releases them.
+
+## Results
+
+RESULTS_PLACEHOLDER
+
+## Ports and operating rules
+
+| port | direction | domain | function |
+|---|---|---|---|
+| VIN | supply | 1.62 to 1.98 V | rail; every device across it is sg13_hv |
+| VSS | supply | 0 V | ground |
+| VOUT | output | 1.200 V | regulated output, 0.1 to 10 mA, no external capacitor |
+| VREF | input | 1.350 V +-1% | bench reference, drives only the trim divider |
+| VDDL | supply | 1.08 to 1.32 V | logic supply |
+| CLK | input | VDDL | 50 MHz sampling clock |
+| RST_N | input | VDDL | low: bypass and gate clamp on, S3 off, no pulses |
+| TRIM[4:0] | input | VDDL | static trim code; code 16 is the untrimmed default |
+
+RST_N must be low whenever VIN is below its range, and may rise only once VIN is up or ramping.
+The sequencer cannot see the rail, so a supply dropout with RST_N held high leaves the bypass
+released and VH recovers only through the slow filter.
+
+TRIM may change only while RST_N is low. After RST_N rises, VOUT is valid for trimming no
+earlier than five slow-corner filter time constants after the bypass releases (31 us after RST_N).
+The trim procedure (benches/trim.tcl) follows both rules: every run starts from reset at its code.
+
+## Use
+
+Build the netlists and the sequencer library, then run the whole circuit at the typical corner
+(the regulate bench, printing its figures):
+
+    make regulate
+
+Run the tests of the project's own measurement and trim code, and the sequencer's benches:
+
+    make test
+
+Sign-off is `signoff run signoff/pocketldo.toml` (`make signoff`), and `.ci/run` runs everything as
+CI does. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that
+what failed is all on the list of open items, signoff/pending.
+
+## Required tools
+
+- signoff, the sign-off tool, which judges every row of the specification
+- ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's vlnggen), Icarus Verilog
+- xschem, Tcl 8.6 with tcllib, GNU make
+- the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk)
