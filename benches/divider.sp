@@ -5,7 +5,7 @@ vvin vin 0 {vdd}
 vvss vss 0 0
 vvddl vddl vss {vddl}
 vvref vref_src vss {vref}
-rvref vref_src vref 1k
+rvref vref_src vref 100
 
 * trim bits at VDDL levels, set per code below
 vt0 tb0 vss 0

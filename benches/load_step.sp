@@ -11,7 +11,7 @@ Rrail rail_src vin 0.2
 Vlogic vddl_src 0 {vddl}
 Rlogic vddl_src vddl 2
 Vreference vref_src 0 {vref}
-Rreference vref_src vref 1k
+Rreference vref_src vref 100
 
 * clock and reset
 Vclock_control clock_control 0 1
@@ -35,17 +35,18 @@ Bload vout 0 I = v(load_set) * tanh(v(vout) / 0.05)
 
 Xtop vin 0 vout vref vddl clk rst_n trim0 trim1 trim2 trim3 trim4 ldo_top
 
-.meas tran vout_before avg v(vout) from=36u to=38u
-.meas tran vout_low min v(vout) from=38u to=44u
-.meas tran vout_heavy avg v(vout) from=44u to=46u
-.meas tran vout_high max v(vout) from=46u to=52u
-.meas tran undershoot_mv param='(vout_before - vout_low)*1000'
-.meas tran overshoot_mv param='(vout_high - vout_heavy)*1000'
-
 .options method=gear reltol=1e-4
 .save v(vout)
 
 .control
 tran 2n 52u 0 10n uic
+meas tran vout_before avg v(vout) from=36u to=38u
+meas tran vout_low min v(vout) from=38u to=44u
+meas tran vout_heavy avg v(vout) from=44u to=46u
+meas tran vout_high max v(vout) from=46u to=52u
+let undershoot = (vout_before - vout_low)*1000
+let overshoot = (vout_high - vout_heavy)*1000
+echo "undershoot_mv = $&undershoot"
+echo "overshoot_mv = $&overshoot"
 .endc
 .end

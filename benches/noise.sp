@@ -1,14 +1,14 @@
 pocketldo noise: output noise in the hold state, 10 Hz to 100 kHz, plus the hold capacitor's kT/C
 .include ../spice/ldo_analog.spice
 
-.param load=0.1m c_hold=60p
+.param load=0.1m
 
-Vrail rail_src 0 {vdd}
+Vrail rail_src 0 dc {vdd} ac 1
 Rrail rail_src vin 0.2
 Vlogic vddl_src 0 {vddl}
 Rlogic vddl_src vddl 2
 Vreference vref_src 0 {vref}
-Rreference vref_src vref 1k
+Rreference vref_src vref 100
 
 * hold state, code 16
 Vlow low_src 0 0
@@ -23,28 +23,34 @@ Rtrim2 low_src trim2 1k
 Rtrim3 low_src trim3 1k
 Rtrim4 high_src trim4 1k
 
-Iload vout 0 {load}
+* the sink fades out below 0.1 V, so a wrong operating point cannot pull VOUT below ground
+Bload vout 0 I = {load} * tanh(v(vout) / 0.05)
 
 Xanalog vin 0 vout vref vddl trim0 trim1 trim2 trim3 trim4 smp hold byp clmp ldo_analog
 
-* ngspice's .noise covers the held circuit only. The sampled hold capacitor's kT/C is added as a
-* whole, in the band or not, so the figure is an estimate on the high side.
+* In hold, VH keeps its charge with no DC path, so 1 Gohm from VSCALE stands for that charge at
+* DC. Its pole with C_hold is at 2.6 Hz, below the band. The shunts let the operating point converge.
+Rheld xanalog.vscale xanalog.vh 1g
+.options rshunt=1e12
+
+* ngspice's .noise covers the held circuit only. The sampled hold capacitor's kT/C is added whole,
+* at 100 C, the top of the range, so the figure is an estimate on the high side.
 .control
 let worst = 0
+let ktc = 1.380649e-23*373.15/6e-11
 foreach load 0.1m 10m
   alterparam load=$load
   reset
   noise v(vout) vrail dec 20 10 100k
-  setplot noise2
   let held = onoise_total
-  let ktc = 1.380649e-23*(temper + 273.15)/6e-11
-  let total_uv = sqrt(held^2 + ktc)*1e6
-  let held_uv = held*1e6
+  set last = $curplot
+  setplot const
+  let held_uv = {$last}.held*1e6
+  let total_uv = sqrt({$last}.held^2 + ktc)*1e6
   echo "load $load: held_uvrms = $&held_uv total_uvrms = $&total_uv"
-  if total_uv > worst
+  if total_uv gt worst
     let worst = total_uv
   end
-  setplot const
 end
 echo "vn_uvrms = $&worst"
 .endc

@@ -8,7 +8,7 @@ Rrail rail_src vin 0.2
 Vlogic vddl_src 0 {vddl}
 Rlogic vddl_src vddl 2
 Vreference vref_src 0 {vref}
-Rreference vref_src vref 1k
+Rreference vref_src vref 100
 
 * hold state: S1, S2 and the bypass open, S3 closed, gate clamp released; code 16
 Vlow low_src 0 0
@@ -23,26 +23,29 @@ Rtrim2 low_src trim2 1k
 Rtrim3 low_src trim3 1k
 Rtrim4 high_src trim4 1k
 
-Iload vout 0 {load}
+* the sink fades out below 0.1 V, so a wrong operating point cannot pull VOUT below ground
+Bload vout 0 I = {load} * tanh(v(vout) / 0.05)
 
 Xanalog vin 0 vout vref vddl trim0 trim1 trim2 trim3 trim4 smp hold byp clmp ldo_analog
 
-* VH floats in hold; its operating point comes from the switches' leakage, printed below
+* In hold, VH keeps its charge with no DC path, so 1 Gohm from VSCALE stands for that charge at
+* DC. Its pole with C_hold is at 2.6 Hz, below the band. The shunts let the operating point converge.
+Rheld xanalog.vscale xanalog.vh 1g
+.options rshunt=1e12
+
 .control
 let worst = 1000
 foreach load 0.1m 10m
   alterparam load=$load
   reset
-  op
-  let vh_op = v(xanalog.vh)
-  let vscale_op = v(xanalog.vscale)
-  let vout_op = v(vout)
-  echo "load $load: vh_op_v = $&vh_op vscale_op_v = $&vscale_op vout_op_v = $&vout_op"
   ac dec 10 1k 1meg
   meas ac gain_100k find vdb(vout) at=100k
-  let psr_case = -gain_100k
+  let vout_op = v(vout)[0]
+  set last = $curplot
+  setplot const
+  let psr_case = -{$last}.gain_100k
   echo "load $load: psr_case_db = $&psr_case"
-  if psr_case < worst
+  if psr_case lt worst
     let worst = psr_case
   end
 end

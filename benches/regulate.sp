@@ -13,7 +13,7 @@ Rrail rail_src vin 0.2
 Vlogic vddl_src 0 {vddl}
 Rlogic vddl_src vddl 2
 Vreference vref_src 0 {vref}
-Rreference vref_src vref 1k
+Rreference vref_src vref 100
 
 * 50 MHz bench clock as an event source, reset with a real edge
 Vclock_control clock_control 0 1

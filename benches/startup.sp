@@ -9,7 +9,7 @@ Rrail rail_src vin 0.2
 Vlogic vddl_src 0 {vddl}
 Rlogic vddl_src vddl 2
 Vreference vref_src 0 {vref}
-Rreference vref_src vref 1k
+Rreference vref_src vref 100
 
 * clock, and reset released with a real edge
 Vclock_control clock_control 0 1
@@ -35,8 +35,9 @@ Xtop vin 0 vout vref vddl clk rst_n trim0 trim1 trim2 trim3 trim4 ldo_top
 .options method=gear reltol=1e-4
 .save v(vout) v(xtop.xanalog.vh) v(xtop.xanalog.vscale) v(xtop.xanalog.byp_hb)
 
-* Each case runs to 60 us. Final is VOUT over the last 2.56 us; settling is the last time VOUT
-* leaves the 1% band about it.
+* Each case runs to 60 us. VH still moves toward VSCALE with the filter's time constant of
+* milliseconds, so final is VOUT over the last 2.56 us plus VSCALE - VH over the same period (the
+* settled hold offset, under 2 mV, is left out). Settling is the last time VOUT leaves the 1% band.
 .control
 let worst = 0
 let cases = 0
@@ -46,7 +47,9 @@ foreach reset 0 10u
     alterparam load=$load
     reset
     tran 2n 60u 0 10n uic
-    meas tran final avg v(vout) from=57.44u to=60u
+    meas tran vout_end avg v(vout) from=57.44u to=60u
+    meas tran hold_error avg v(xtop.xanalog.vscale,xtop.xanalog.vh) from=57.44u to=60u
+    let final = vout_end + hold_error
     let low = final*0.99
     let high = final*1.01
     meas tran t_low when v(vout)=low cross=last

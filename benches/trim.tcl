@@ -5,7 +5,7 @@ source [file join $project scripts measure.tcl]
 source [file join $project scripts trim.tcl]
 
 # output step per code at the nominal 1.350 V reference (the divider's step ratio times VREF)
-set step_fraction 1.4575e-3
+set step_fraction 1.4505e-3
 set reference_nominal 1.350
 set target 1.200
 
@@ -48,12 +48,17 @@ proc inline {path} {
     return $lines
 }
 
+proc first_word {line} {
+    regexp {^\s*(\S*)} $line -> word
+    return [string tolower $word]
+}
+
 # The regulate bench's circuit and measures, without its title, control block and end
 proc bench_body {} {
     set body {}
     set control 0
     foreach line [lrange [inline [file join $::project benches regulate.sp]] 1 end] {
-        set word [string tolower [lindex [string trim $line] 0]]
+        set word [first_word $line]
         if {$word eq ".control"} {
             set control 1
         } elseif {$word eq ".endc"} {
@@ -87,7 +92,7 @@ proc control_lines {} {
     set control 0
     foreach line [split [read_text [file join $::project benches regulate.sp]] \n] {
         set line [string trim $line]
-        set word [string tolower [lindex $line 0]]
+        set word [first_word $line]
         if {$word eq ".control"} {
             set control 1
         } elseif {$word eq ".endc"} {

@@ -1,0 +1,115 @@
+Design notes
+============
+
+Every failure met while the first cut was brought up, with its cause and the fix. Figures come
+from ``signoff sim`` on the schematic at tt unless a corner is named.
+
+Circuit
+-------
+
+Hold capacitor never reached VSCALE before the bypass released
+   Symptom: in the first whole-circuit run VH was 0.855 V at bypass release, with VSCALE at 1.2 V.
+   Cause: the bypass was a PMOS alone. C_hold pulls VSCALE down to about 0.66 V while it charges,
+   below the sg13_hv PMOS threshold of 0.8 to 1.0 V, so the bypass sat in subthreshold and passed
+   about 1.5 uA. Fix: the bypass is a transmission gate. An sg13_hv NMOS of the same size, gated by
+   the BYP shifter's true output, carries the low part of the ramp.
+
+Tap tree starved of gate drive
+   Symptom: with the transmission gate, VSCALE itself fell to VH and rose at 26 mV/us. Cause: the
+   tree's wells were on VIN, so body effect lifted |Vth| close to the 1.2 V of gate drive, and
+   4 um switches passed only 1.6 uA into 60 pF. Fix: the 62 switches are 16 um wide with their
+   wells on VREF, which lies above every tap, so no junction can forward-bias. The divider alone now
+   brings 60 pF to within 5 mV in 30 us. The remaining tail is the divider's 97 kohm output
+   resistance with C_hold, about 6 us, so VH is still about 7 mV short at bypass release at tt.
+   The regulate and trim benches measure that remainder and add it (see below). A lower-impedance
+   divider is the proper cure and is listed as open.
+
+Settled hold offset of +12 mV at the first cut of sample_core
+   Cause: the dummies and S3 put about 0.7 fC a cycle onto VH. Each dummy hands its channel charge
+   back when sampling starts, and S3's turn-off charge on M is shared onto C_hold. Fix: S3 is
+   0.3 um and the dummy for S2 on M a quarter of S2, found by a width sweep, which gives
+   -0.52 mV (hold_offset).
+
+The divider's output resistance entered alpha
+   Cause: during the 20 ns pulse the 97 kohm divider source sat in series with R. Fix: 2 pF on
+   VSCALE inside sample_core supplies the pulse.
+
+Undershoot of about 200 mV on the 0.1 to 10 mA step
+   Cause: almost all of it falls in the first 60 to 100 ns of the edge. The pass device needs about
+   100 mV more gate drive to go from 0.1 to 1 mA, and the error amplifier cannot discharge Cc quickly
+   at its light-load bias. More bias and a steeper adaptive gain reached about 140 mV, and a
+   level-threshold boost about 120 mV. Fix: a capacitor-coupled droop detector in error_amp pulls PG
+   down only while VOUT falls, and draws no static current from PG. Undershoot is now 60 mV in the
+   whole circuit (load_step). Overshoot on release is 190 mV. No row limits it, and there is no
+   matching pull-up yet.
+
+VOUT 4.5 mV high and -3.9 mV of load regulation at fast_hot (error_amp alone)
+   Cause: at light load PG sits at VIN - 0.38 V, where the output stage ran out of headroom. Fix:
+   twice the width in the top PMOS and cascodes.
+
+Gate clamp did not limit
+   Cause: with the switch on the PG side and its body at VIN, the diode was starved. Fix: the switch
+   is on the VIN side, and the diode 2.5 um wide. The limit is 22 mA at tt, 15 to 30 mA over corners.
+
+Clamp amplifier headroom at 1.62 V
+   Cause: the sg13_hv PMOS threshold of 0.8 to 1.0 V left no room for the NMOS pair under a long
+   mirror. Fix: a W/L of 1 mirror keeps 0.23 V on the pair at slow_cold.
+
+A 3 um x 5 um rppd unit breaks the head rule
+   Its heads are 5.4% of the unit. The tap units are 3 um x 10 um (2.6%).
+
+Level shifter pulse width 11% long at slow_cold
+   Cause: OUT was taken from one latch node and OUTB from the other, so one edge carried the input
+   inverter's delay twice. Fix: both outputs come from one latch node, and a wider input inverter
+   brings the error to 0.9%.
+
+Simulation and benches
+----------------------
+
+Sequencer outputs read zero until the first clock edge
+   Symptom: the whole circuit's operating point had the bypass open and VH floating at 0 V.
+   Cause: the compiled sequencer acts on its asynchronous reset only at an edge. Fix: the d_cosim
+   wrapper shows the reset state while rst_n is low, which is what an asynchronous-reset flip-flop
+   does from power-up on. A comment starting with the simulator's own name was read as a pragma and
+   stopped the build, so it is worded otherwise.
+
+Operating point of the whole circuit failed
+   Symptom: gmin and source stepping failed with singular-matrix warnings at the divider's bottom
+   nodes. Fix: the whole-circuit benches start from zero (``uic``) with the rail ramping in 2 us,
+   which is how the macro powers up anyway.
+
+Ideal load sinks drove VOUT to -8 V
+   An ideal current sink pulls an unpowered output below ground. The bench loads fade out below
+   0.1 V (a tanh of VOUT over 50 mV) and draw exactly the set current at 1.2 V.
+
+Small-signal benches had no operating point for VH
+   In hold VH has no DC path. psr and noise put 1 Gohm from VSCALE to VH, whose pole with C_hold is
+   at 2.6 Hz, below the band, and a 1e12 ohm shunt on every node for convergence. VH then sits
+   8 mV under VSCALE at DC, which moves no small-signal figure.
+
+Timestep too small at sequencer edges at fast_hot
+   Symptom: regulate stopped 30 ns after reset, when HOLD first rose. No solver option helped.
+   Fix: the DAC bridges drive the kit's buffers with 500 ps edges instead of 100 ps. The buffers
+   still make the real edges.
+
+Drift measured to only six digits
+   ngspice's meas prints six significant digits, so hold-node drifts came out in steps of 1 uV. The
+   hold_offset bench measures VH - VSCALE in uV, and needs reltol 1e-6 with a 2 ns maximum step:
+   the settled offset read -0.404 mV at 1e-4 and -0.516 mV at 1e-5 and 1e-6.
+
+A measure cannot use another measure's result in a netlist .meas
+   The window edges of regulate and load_step are measured first, so all measures sit in the
+   control block.
+
+Other tool behaviour met
+   vlnggen names its library after a source ending in .v, so the Makefile links ldo_seq.sv as
+   ldo_seq.v. Two d_cosim instances of one library in one simulation crash ngspice 45, so a deck
+   holds one ldo_logic. Icarus 13's $isunknown on a concatenation reported known values as
+   unknown, so the logic benches use a reduction XOR compared with 1'bx. A ``>`` in a control line
+   is a redirection (use ``gt``). Two ``signoff sim`` runs of one bench share a folder, so parallel
+   runs take ``--out``.
+
+Schematics of error_amp, pass_device, gate_clamp and ldo_bias
+   These four were converted once from hand-written netlists and connect every pin through a net
+   label, with no wires. They are the source now and are edited as schematics. The conversion
+   script was a one-off aid and is not part of the project.
