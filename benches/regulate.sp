@@ -70,5 +70,9 @@ meas tran vh_kick_0 find v(xtop.xanalog.vh) at=$&t_kick_0
 meas tran vh_kick_1 find v(xtop.xanalog.vh) at=$&t_kick_1
 meas tran vscale_light avg v(xtop.xanalog.vscale) from=$&t_light_0 to=$&t_light_1
 meas tran vscale_kick avg v(xtop.xanalog.vscale) from=$&t_kick_0 to=$&t_kick_1
+
+* meas prints seven digits, which quantises the hold drifts to about 1 uV, so print again in full
+print vout_light vout_heavy ripple_light ripple_heavy irail_light
+print vh_light_0 vh_light_1 vh_kick_0 vh_kick_1 vscale_light vscale_kick
 .endc
 .end

@@ -32,7 +32,9 @@ Rload vout 0 {1.2/load}
 
 Xtop vin 0 vout vref vddl clk rst_n trim0 trim1 trim2 trim3 trim4 ldo_top
 
-.options method=gear reltol=1e-4
+* d_cosim cannot step back when ngspice rejects a timestep. At reltol 1e-4, sampling pulses during
+* the rail ramp left the two out of step and the timestep collapsed; a 1% band needs no more than 1e-3.
+.options method=gear reltol=1e-3
 .save v(vout) v(xtop.xanalog.vh) v(xtop.xanalog.vscale) v(xtop.xanalog.byp_hb)
 
 * Each case runs to 60 us. VH still moves toward VSCALE with the filter's time constant of
@@ -48,10 +50,13 @@ foreach reset 0 10u
     reset
     tran 2n 60u 0 10n uic
     meas tran vout_end avg v(vout) from=57.44u to=60u
-    meas tran hold_error avg v(xtop.xanalog.vscale,xtop.xanalog.vh) from=57.44u to=60u
+    let hold_gap = v(xtop.xanalog.vscale) - v(xtop.xanalog.vh)
+    meas tran hold_error avg hold_gap from=57.44u to=60u
     let final = vout_end + hold_error
     let low = final*0.99
     let high = final*1.01
+    let t_low = 0
+    let t_high = 0
     meas tran t_low when v(vout)=low cross=last
     meas tran t_high when v(vout)=high cross=last
     if t_low > t_high

@@ -101,19 +101,35 @@ proc control_lines {} {
             lappend lines $line
         }
     }
-    if {![string match "tran *" [lindex $lines 0]]} {
-        fail "benches/regulate.sp's control block does not start with its transient"
+    if {![regexp {^tran .* 10n uic$} [lindex $lines 0]]} {
+        fail "benches/regulate.sp's control block does not start with its transient at a 10 ns maximum step"
     }
     return $lines
 }
 
-proc simulate {channel what} {
-    set output {}
-    foreach line [control_lines] {
-        append output [ngspice_command $channel $line] \n
+# d_cosim cannot step back when ngspice rejects a timestep, and now and then the timestep collapses
+# at a sampling edge. Such a run is repeated once with a 2 ns maximum step, and the output says so.
+proc simulate {channel what temperature} {
+    foreach maximum_step {10n 2n} {
+        ngspice_command $channel "reset"
+        ngspice_command $channel "set temp=$temperature"
+        set output {}
+        foreach line [control_lines] {
+            if {[string match "tran *" $line]} {
+                set line [regsub { 10n uic$} $line " $maximum_step uic"]
+            }
+            append output [ngspice_command $channel $line] \n
+        }
+        if {![regexp -nocase {timestep too small} $output] || $maximum_step eq "2n"} {
+            break
+        }
+        puts "retried_with_2ns_step = 1"
     }
     if {[regexp -nocase {(error|timestep too small|simulation interrupted)[^\n]*} $output message]} {
         fail "$what: ngspice: $message"
+    }
+    if {![regexp {Doing analysis at TEMP = ([-0-9.]+)} $output -> simulated] || abs($simulated - $temperature) > 0.01} {
+        fail "$what: the transient did not run at $temperature C"
     }
     return [measure::parse $output]
 }
@@ -142,11 +158,10 @@ fconfigure $ngspice -buffering line
 ngspice_command $ngspice "source $deck"
 
 # untrimmed at 25 C and 1.8 V, the tester's conditions
+# reset applies the header's .temp again, so simulate sets the temperature after it
 ngspice_command $ngspice "alterparam vdd=1.8"
 ngspice_command $ngspice "alterparam vddl=1.2"
-ngspice_command $ngspice "set temp=25"
-ngspice_command $ngspice "reset"
-set untrimmed [simulate $ngspice "code 16 at 25 C"]
+set untrimmed [simulate $ngspice "code 16 at 25 C" 25]
 if {[catch {
     set settle [measure::remaining $untrimmed]
     set vout_16 [expr {[measure::get $untrimmed vout_light] + [dict get $settle remaining]}]
@@ -161,9 +176,7 @@ ngspice_command $ngspice "alterparam trim_code=$code"
 ngspice_command $ngspice "alterparam kick_code=$kick"
 ngspice_command $ngspice "alterparam vdd=$supply"
 ngspice_command $ngspice "alterparam vddl=$logic_supply"
-ngspice_command $ngspice "set temp=$temperature"
-ngspice_command $ngspice "reset"
-set trimmed [simulate $ngspice "code $code at $temperature C"]
+set trimmed [simulate $ngspice "code $code at $temperature C" $temperature]
 if {[catch {measure::regulate $trimmed} figures]} {
     fail "code $code at $temperature C: $figures"
 }

@@ -92,6 +92,15 @@ Timestep too small at sequencer edges at fast_hot
    Fix: the DAC bridges drive the kit's buffers with 500 ps edges instead of 100 ps. The buffers
    still make the real edges.
 
+Timestep collapse during the rail ramp in startup
+   Symptom: with RST_N rising at 0, startup stopped at the first sampling pulse (2.57 us at tt,
+   5.11 us at fast_hot) with "XSPICE time is behind vtime" from the d_cosim instance. Cause:
+   d_cosim cannot step back when ngspice rejects a timestep, and pulses reaching the level shifters
+   while VIN is still low made ngspice reject steps right after digital events. Fix: startup runs
+   at reltol 1e-3, which a 1% settling band allows; a 2 ns maximum step or trapezoidal
+   integration also passed. The message itself still appears a few times a run. The sequencer
+   counts edges, not time, so its outputs keep their cycle counts.
+
 Drift measured to only six digits
    ngspice's meas prints six significant digits, so hold-node drifts came out in steps of 1 uV. The
    hold_offset bench measures VH - VSCALE in uV, and needs reltol 1e-6 with a 2 ns maximum step:

@@ -62,7 +62,8 @@ Build the netlists and the sequencer library, then run the whole circuit at the 
 
     make regulate
 
-Run the tests of the project's own measurement and trim code, and the sequencer's benches:
+Run the tests of the project's own code (the regulation figures and their settling estimate, the
+trim code search, and the logic bench's log reader), on inputs with known answers:
 
     make test
 
