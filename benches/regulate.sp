@@ -12,6 +12,7 @@ Vrail rail_src 0 PWL(0 0 {t_ramp} {vdd})
 Rrail rail_src vin 0.2
 Vlogic vddl_src 0 {vddl}
 Rlogic vddl_src vddl 2
+Clogic vddl 0 100p
 Vreference vref_src 0 {vref}
 Rreference vref_src vref 100
 

@@ -2,8 +2,10 @@ shift_gap: gaps between the S3 and S1/S2 gates through ldo_logic and the level s
 
 .include ../spice/ldo_logic.spice
 
-* rst_at and vin_start are moved by the ramp run below
-.param rst_at=1u vin_start={vdd}
+* The ramp check runs first (ramp=1), the gap run second. d_cosim keeps its state across a reset,
+* and a reset input held low through a later run does not reach it, while a rising edge does.
+.param ramp=1
+.param rst_at={1u + ramp} vin_start={vdd*(1 - ramp)}
 
 * supplies
 vvin vin_src 0 pwl(0 {vin_start} 0.5u {vin_start} 10.5u {vdd})
@@ -44,6 +46,29 @@ xw4 bypb 0 cparasitic c=10f
 xw5 clmpb 0 cparasitic c=10f
 
 .control
+* VIN ramp with the logic held in reset
+save v(vin_src) v(smpb) v(holdb) v(bypb) v(clmpb)
+tran 1n 10.6u 0 1n
+let vfull = vecmax(v(vin_src))
+meas tran v_smpb find v(smpb) at=10.55u
+meas tran v_holdb find v(holdb) at=10.55u
+meas tran v_bypb find v(bypb) at=10.55u
+meas tran v_clmpb find v(clmpb) at=10.55u
+let ramp_ok = 0
+if v_smpb lt 0.1*vfull
+  if v_bypb lt 0.1*vfull
+    if v_clmpb lt 0.1*vfull
+      if v_holdb gt 0.9*vfull
+        let ramp_ok = 1
+      end
+    end
+  end
+end
+print ramp_ok
+
+* sampling pulses after a reset edge at 1 us, with the rail up
+alterparam ramp=0
+reset
 save v(vin_src) v(vddl_src) v(smp) v(smpb) v(holdb) v(bypb) v(clmpb) i(vvin)
 tran 1n 9.4u 0 1n
 
@@ -71,27 +96,4 @@ end
 let period_us = t_period*1e6
 let iq_shift_ua = -i_vin*1e6
 print gap_open_ns gap_close_ns smp_width_ns width_error_pct shift_delay_ns period_us iq_shift_ua
-
-* VIN ramp with the logic held in reset
-alterparam rst_at=1
-alterparam vin_start=0
-reset
-save v(vin_src) v(smpb) v(holdb) v(bypb) v(clmpb)
-tran 1n 10.6u 0 1n
-let vfull = vecmax(v(vin_src))
-meas tran v_smpb find v(smpb) at=10.55u
-meas tran v_holdb find v(holdb) at=10.55u
-meas tran v_bypb find v(bypb) at=10.55u
-meas tran v_clmpb find v(clmpb) at=10.55u
-let ramp_ok = 0
-if v_smpb lt 0.1*vfull
-  if v_bypb lt 0.1*vfull
-    if v_clmpb lt 0.1*vfull
-      if v_holdb gt 0.9*vfull
-        let ramp_ok = 1
-      end
-    end
-  end
-end
-print ramp_ok
 .endc

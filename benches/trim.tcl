@@ -107,25 +107,20 @@ proc control_lines {} {
     return $lines
 }
 
-# d_cosim cannot step back when ngspice rejects a timestep, and now and then the timestep collapses
-# at a sampling edge. Such a run is repeated once with a 2 ns maximum step, and the output says so.
-proc simulate {channel what temperature} {
-    foreach maximum_step {10n 2n} {
-        ngspice_command $channel "reset"
-        ngspice_command $channel "set temp=$temperature"
-        set output {}
-        foreach line [control_lines] {
-            if {[string match "tran *" $line]} {
-                set line [regsub { 10n uic$} $line " $maximum_step uic"]
-            }
-            append output [ngspice_command $channel $line] \n
+proc simulate {channel what temperature maximum_step} {
+    ngspice_command $channel "reset"
+    ngspice_command $channel "set temp=$temperature"
+    set output {}
+    foreach line [control_lines] {
+        if {[string match "tran *" $line]} {
+            set line [regsub { 10n uic$} $line " $maximum_step uic"]
         }
-        if {![regexp -nocase {timestep too small} $output] || $maximum_step eq "2n"} {
-            break
-        }
-        puts "retried_with_2ns_step = 1"
+        append output [ngspice_command $channel $line] \n
     }
-    if {[regexp -nocase {(error|timestep too small|simulation interrupted)[^\n]*} $output message]} {
+    if {[regexp -nocase {timestep too small} $output]} {
+        return -code error -errorcode COLLAPSE "$what: the timestep collapsed"
+    }
+    if {[regexp -nocase {(error|simulation interrupted)[^\n]*} $output message]} {
         fail "$what: ngspice: $message"
     }
     if {![regexp {Doing analysis at TEMP = ([-0-9.]+)} $output -> simulated] || abs($simulated - $temperature) > 0.01} {
@@ -152,37 +147,57 @@ puts $channel ".end"
 close $channel
 
 set log [open [file join $folder trim.log] w]
-set ngspice [open "|ngspice -p 2>@1" r+]
-fconfigure $ngspice -buffering line
 
-ngspice_command $ngspice "source $deck"
+# One session measures at code 16 and verifies the chosen code, so the mismatch draw is the same in
+# both. d_cosim cannot step back when ngspice rejects a timestep, and now and then the timestep
+# collapses at a sequencer edge; a session left that way does not run its logic again. The whole
+# procedure is then repeated once in a new session with a 2 ns maximum step, and the output says so.
+proc procedure {deck maximum_step} {
+    global target step_fraction reference_nominal supply logic_supply temperature
+    set ngspice [open "|ngspice -p 2>@1" r+]
+    fconfigure $ngspice -buffering line
+    try {
+        ngspice_command $ngspice "source $deck"
 
-# untrimmed at 25 C and 1.8 V, the tester's conditions
-# reset applies the header's .temp again, so simulate sets the temperature after it
-ngspice_command $ngspice "alterparam vdd=1.8"
-ngspice_command $ngspice "alterparam vddl=1.2"
-set untrimmed [simulate $ngspice "code 16 at 25 C" 25]
-if {[catch {
-    set settle [measure::remaining $untrimmed]
-    set vout_16 [expr {[measure::get $untrimmed vout_light] + [dict get $settle remaining]}]
-    set code [trim::best_code $vout_16 $target [expr {$step_fraction * $reference_nominal}]]
-} message]} {
-    fail "code 16 at 25 C: $message"
+        # untrimmed at 25 C and 1.8 V, the tester's conditions
+        ngspice_command $ngspice "alterparam vdd=1.8"
+        ngspice_command $ngspice "alterparam vddl=1.2"
+        set untrimmed [simulate $ngspice "code 16 at 25 C" 25 $maximum_step]
+        if {[catch {
+            set settle [measure::remaining $untrimmed]
+            set vout_16 [expr {[measure::get $untrimmed vout_light] + [dict get $settle remaining]}]
+            set code [trim::best_code $vout_16 $target [expr {$step_fraction * $reference_nominal}]]
+        } message]} {
+            fail "code 16 at 25 C: $message"
+        }
+
+        # the chosen code at the corner's temperature and supply; the drift reference moves away from it
+        set kick [expr {$code < 16 ? 31 : 0}]
+        ngspice_command $ngspice "alterparam trim_code=$code"
+        ngspice_command $ngspice "alterparam kick_code=$kick"
+        ngspice_command $ngspice "alterparam vdd=$supply"
+        ngspice_command $ngspice "alterparam vddl=$logic_supply"
+        set trimmed [simulate $ngspice "code $code at $temperature C" $temperature $maximum_step]
+        if {[catch {measure::regulate $trimmed} figures]} {
+            fail "code $code at $temperature C: $figures"
+        }
+    } finally {
+        catch {puts $ngspice quit}
+        catch {close $ngspice}
+    }
+    return [list $vout_16 $code $figures]
 }
 
-# the chosen code at the corner's temperature and supply; the drift reference moves away from it
-set kick [expr {$code < 16 ? 31 : 0}]
-ngspice_command $ngspice "alterparam trim_code=$code"
-ngspice_command $ngspice "alterparam kick_code=$kick"
-ngspice_command $ngspice "alterparam vdd=$supply"
-ngspice_command $ngspice "alterparam vddl=$logic_supply"
-set trimmed [simulate $ngspice "code $code at $temperature C" $temperature]
-if {[catch {measure::regulate $trimmed} figures]} {
-    fail "code $code at $temperature C: $figures"
+if {[catch {procedure $deck 10n} result options] && [dict get $options -errorcode] eq "COLLAPSE"} {
+    puts $log "** $result; the procedure is repeated with a 2 ns maximum step"
+    puts "retried_with_2ns_step = 1"
+    if {[catch {procedure $deck 2n} result options]} {
+        fail $result
+    }
+} elseif {[dict get $options -code] != 0} {
+    fail $result
 }
-
-puts $ngspice quit
-catch {close $ngspice}
+lassign $result vout_16 code figures
 close $log
 
 puts [format "untrimmed_mv = %.4f" [expr {abs($vout_16 - $target) * 1e3}]]

@@ -101,6 +101,20 @@ Timestep collapse during the rail ramp in startup
    integration also passed. The message itself still appears a few times a run. The sequencer
    counts edges, not time, so its outputs keep their cycle counts.
 
+Timestep collapse at the first sequencer edges in trim
+   Symptom: in CI, several trim sessions collapsed 30 ns after reset (the first HOLD edge), and a
+   transient repeated in the same session then ran with the sequencer stuck: VH stayed at 0.07 V and
+   the trim read up to 620 mV off. Cause: d_cosim does not recover from an aborted transient within
+   its session. Fix: the whole-circuit benches decouple the VDDL bench supply with 100 pF, and trim
+   repeats a collapsed procedure in a new ngspice session with a 2 ns maximum step (same seed, so
+   the same mismatch draw) and prints retried_with_2ns_step = 1.
+
+d_cosim keeps its state across reset
+   Symptom: shift_gap's rail-ramp check read the sequencer released although RST_N was held low for
+   the whole run. Cause: the check was the second transient of its session, and a reset input held
+   low through a later run did not reach the compiled model, while a rising edge after a low start
+   does (trim's verify run resets correctly). Fix: the ramp check is the first transient.
+
 Drift measured to only six digits
    ngspice's meas prints six significant digits, so hold-node drifts came out in steps of 1 uV. The
    hold_offset bench measures VH - VSCALE in uV, and needs reltol 1e-6 with a 2 ns maximum step:
