@@ -36,7 +36,9 @@ Bload vout 0 I = v(load_set) * tanh(v(vout) / 0.05)
 
 Xtop vin 0 vout vref vddl clk rst_n trim0 trim1 trim2 trim3 trim4 ldo_top
 
-.options method=gear reltol=1e-4
+* d_cosim cannot step back when ngspice rejects a timestep, and at reltol 1e-4 the timestep collapsed
+* at fast_hot; an undershoot of tens of mV needs no more than 1e-3.
+.options method=gear reltol=1e-3
 .save v(vout)
 
 .control

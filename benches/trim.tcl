@@ -1,4 +1,8 @@
 # Trim procedure: measure at code 16 at 25 C and 1.8 V, choose the code, verify at the corner
+#
+# On a tester, TRIM changes only while RST_N is low, and VOUT is read no earlier than five
+# slow-corner filter time constants after the bypass releases. Here every run starts from reset at
+# its code, and the settling still to come is measured and added instead of waited for.
 
 set project [file dirname [file dirname [file normalize [info script]]]]
 source [file join $project scripts measure.tcl]

@@ -30,8 +30,9 @@ First review
      - high
      - alpha includes C_RO/C_hold. C_hold is 60 pF with R about 330 kohm. The model takes alpha from a
        switched sample_core run.
-     - ``hold_offset`` prints alpha per period from a switched run. The model rows are not built yet
-       (model_tau and tone_rejection are pending).
+     - ``hold_offset`` prints alpha per period from a switched run, and ``regulate`` and ``trim`` print
+       the alpha they measure in the whole circuit. The model rows are not built yet (model_tau and
+       tone_rejection are pending).
    * - R3
      - The net channel charge that S1 and S2 leave on RO and M each cycle gives a settled hold offset
        of q_net*R/t_on, 40 mV per fC at 800 kohm, which breaks the trimmed budget as R drifts.
@@ -74,7 +75,8 @@ First review
      - At most 45 s a whole-circuit transient at slow_cold, both loads in one transient, trim and
        verify in one ngspice session, the clock kept digital.
      - The CPU time of each whole-circuit bench at slow_cold, measured with ``signoff sim``, is listed
-       in the README. CI prints its own wall time.
+       in the README: load_step 34 s and startup 38 s a transient meet the budget, regulate and trim
+       at 66 s do not (open as cpu_budget). CI prints its own wall time, about 12 minutes.
    * - R9
      - ldo_bias's budget was the whole start-up allowance, and while VIN is low both level-shifter
        outputs sat low, turning S3 on with S1, S2 and the bypass.

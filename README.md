@@ -32,7 +32,42 @@ VSCALE and the gate clamp limits the pass current until the sequencer releases t
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Every figure below comes from the schematic (xschem netlists with estimated wire loads, no
+extracted layout), simulated by `signoff run signoff/pocketldo.toml` inside `.ci/run` on a clean
+clone. Each is the worst over the tt, slow_cold and fast_hot corners unless a row names fewer, and
+over 6 fixed mismatch seeds where a row has them.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| function_typ: untrimmed VOUT error at code 16 | at most 12 mV | 1.92 mV | tt |
+| function: the same at every corner | at most 30 mV | 3.20 mV | fast_hot |
+| vout_trimmed: VOUT error after trim, reference at -1% and +1% | at most 6 mV | 1.88 mV | slow_cold, VREF 1.3365 V |
+| vout_trimmed_mismatch: the same with 6 seeds at tt | at most 6 mV | 1.70 mV | seed 4, VREF 1.3365 V |
+| untrimmed_spread (stretch) | at most 30 mV | 14.4 mV | tt, VREF 1.3635 V |
+| trim_range, 6 seeds | at least 2.5% | 2.528% | slow_cold |
+| trim_step, 6 seeds | at most 2 mV | 1.966 mV | fast_hot |
+| ripple at the sampling rate | at most 0.5 mV | 0.008 mV | fast_hot |
+| undershoot, 0.1 to 10 mA in 1 us | at most 80 mV | 64.5 mV | slow_cold |
+| phase_margin, 0.1 and 10 mA | at least 45 deg | 67.1 deg | fast_hot |
+| startup, 10 us rail ramp to within 1% | at most 50 us | 31.0 us | slow_cold |
+| quiescent current at 0.1 mA | at most 120 uA | 50.1 uA | tt |
+| psr_100k (stretch), hold state | at least 25 dB | 12.7 dB, missed | slow_cold |
+| noise (stretch), .noise of the hold state plus kT/C, an estimate | at most 60 uVrms | 23.4 uVrms | fast_hot |
+| clamp_phase_margin | at least 45 deg | 81.3 deg | fast_hot |
+| bias_startup | at most 50 us | 9.25 us | slow_cold |
+| logic_bench, logic_reset (Icarus) | 0 | 0, 0 | no corners |
+| tone_rejection, model_tau | | not built | the real-number model does not exist yet |
+| flow_slack, flow_violations | | not built | the OpenROAD flow script does not exist yet |
+
+The project's own rows from the design review hold too: the settled hold offset is -0.52 mV at tt
+(-1.78 and +0.74 mV with the clamp offset forced to -6 and +6 mV), and S3 opens at least 19.8 ns
+from S1 and S2 at every corner. What is not met or not built is listed in signoff/pending.
+
+CPU time of one whole-circuit transient at slow_cold, measured with `signoff sim` on an idle
+machine: regulate 66 s (and each of the two transients of a trim run), load_step 34 s, startup
+38 s (151 s for its four cases). The plan's budget is 45 s, so regulate and trim miss it. They run
+at reltol 1e-4 because their settling estimate rests on hold-node drifts of a few uV. A whole CI
+run takes about 12 minutes on 8 cores.
 
 ## Ports and operating rules
 
