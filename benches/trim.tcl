@@ -57,9 +57,11 @@ proc first_word {line} {
     return [string tolower $word]
 }
 
-# The regulate bench's circuit and measures, without its title, control block and end
-proc bench_body {} {
+# The regulate bench split at its control block: the circuit and measures without title and end,
+# and the control lines, which start with its transient
+proc regulate_parts {} {
     set body {}
+    set control_lines {}
     set control 0
     foreach line [lrange [inline [file join $::project benches regulate.sp]] 1 end] {
         set word [first_word $line]
@@ -67,11 +69,19 @@ proc bench_body {} {
             set control 1
         } elseif {$word eq ".endc"} {
             set control 0
-        } elseif {!$control && $word ne ".end"} {
+        } elseif {$control} {
+            set line [string trim $line]
+            if {$line ne "" && ![string match {[*]*} $line]} {
+                lappend control_lines $line
+            }
+        } elseif {$word ne ".end"} {
             lappend body $line
         }
     }
-    return $body
+    if {![regexp {^tran .* 10n uic$} [lindex $control_lines 0]]} {
+        fail "benches/regulate.sp's control block does not start with its transient at a 10 ns maximum step"
+    }
+    return [list $body $control_lines]
 }
 
 proc ngspice_command {channel command} {
@@ -90,32 +100,11 @@ proc ngspice_command {channel command} {
     }
 }
 
-# The regulate bench's own control lines: its transient, then its measures
-proc control_lines {} {
-    set lines {}
-    set control 0
-    foreach line [split [read_text [file join $::project benches regulate.sp]] \n] {
-        set line [string trim $line]
-        set word [first_word $line]
-        if {$word eq ".control"} {
-            set control 1
-        } elseif {$word eq ".endc"} {
-            set control 0
-        } elseif {$control && $line ne "" && ![string match {[*]*} $line]} {
-            lappend lines $line
-        }
-    }
-    if {![regexp {^tran .* 10n uic$} [lindex $lines 0]]} {
-        fail "benches/regulate.sp's control block does not start with its transient at a 10 ns maximum step"
-    }
-    return $lines
-}
-
 proc simulate {channel what temperature maximum_step} {
     ngspice_command $channel "reset"
     ngspice_command $channel "set temp=$temperature"
     set output {}
-    foreach line [control_lines] {
+    foreach line $::control_lines {
         if {[string match "tran *" $line]} {
             set line [regsub { 10n uic$} $line " $maximum_step uic"]
         }
@@ -141,12 +130,13 @@ set reference [setting VREF]
 set header [setting HEADER]
 set netlist [setting NETLIST]
 
+lassign [regulate_parts] body control_lines
 set deck [file join $folder trim.sp]
 set channel [open $deck w]
 puts $channel "* pocketldo trim, written by benches/trim.tcl"
 puts $channel ".include $header"
 puts $channel ".include $netlist"
-puts $channel [join [bench_body] \n]
+puts $channel [join $body \n]
 puts $channel ".end"
 close $channel
 
