@@ -40,7 +40,6 @@ foreach load 0.1m 10m
   reset
   ac dec 10 1k 1meg
   meas ac gain_100k find vdb(vout) at=100k
-  let vout_op = v(vout)[0]
   set last = $curplot
   setplot const
   let psr_case = -{$last}.gain_100k

@@ -60,7 +60,7 @@ foreach reset 0 10u
     let t_high = 0
     meas tran t_low when v(vout)=low cross=last
     meas tran t_high when v(vout)=high cross=last
-    if t_low > t_high
+    if t_low gt t_high
       let settle = t_low
     else
       let settle = t_high
@@ -71,7 +71,7 @@ foreach reset 0 10u
     let settle_us = settle*1e6
     let vh_offset_mv = (vh_release - vscale_release)*1000
     echo "case reset=$reset load=$load: settle_us_case = $&settle_us vh_minus_vscale_mv = $&vh_offset_mv final_v = $&final"
-    if settle_us > worst
+    if settle_us gt worst
       let worst = settle_us
     end
     let cases = cases + 1
