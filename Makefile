@@ -7,10 +7,12 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/pocketldo.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all netlists logic test regulate signoff clean
+.PHONY: all netlists logic layout test regulate signoff clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -31,6 +33,16 @@ build/logic/ldo_seq.so: rtl/ldo_seq.sv
 	ln -sf $(CURDIR)/rtl/ldo_seq.sv $(@D)/ldo_seq.v
 	cd $(@D) && ngspice -b -q vlnggen ldo_seq.v >vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat $(@D)/vlnggen.log; echo "vlnggen left no $@"; exit 1; }
+
+# drawn core: one Magic script a cell, run in build/layout, writes CELL.gds there
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1 \
+	    || { cat $*.log; exit 1; }
+	@test -s $@ || { cat $(@D)/$*.log; echo "magic left no $@"; exit 1; }
 
 test:
 	tclsh tests/all.tcl
