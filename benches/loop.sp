@@ -23,6 +23,9 @@ vinject inject 0 dc 0 ac 1
 
 .control
 set noaskquit
+op
+let op_error_mv = 1000*abs(v(vout) - 1.2)
+set last = $curplot
 ac dec 20 0.1 1g
 let loop = -v(vout)/v(inp)
 let loopdb = db(loop)
@@ -65,9 +68,14 @@ end
 if ugf_heavy eq 0
   let pm_deg = -180
 end
+* an operating point away from regulation voids the margin
+let op_error_mv = {$last}.op_error_mv
+if op_error_mv gt 30
+  let pm_deg = -180
+end
 let ugf_khz = ac1.ugf_light/1e3
 let ugf_heavy_khz = ugf_heavy/1e3
 let dc_gain_db = dcdb_heavy
-print pm_deg ugf_khz pm_light_deg pm_heavy_deg ugf_heavy_khz dc_gain_db dc_phase_deg
+print op_error_mv pm_deg ugf_khz pm_light_deg pm_heavy_deg ugf_heavy_khz dc_gain_db dc_phase_deg
 .endc
 .end

@@ -36,11 +36,18 @@ Rheld xanalog.vscale xanalog.vh 1g
 * ngspice's .noise covers the held circuit only. The sampled hold capacitor's kT/C is added whole,
 * at 100 C, the top of the range, so the figure is an estimate on the high side.
 .control
+set op_bad = 0
 let worst = 0
 let ktc = 1.380649e-23*373.15/6e-11
 foreach load 0.1m 10m
   alterparam load=$load
   reset
+  op
+  let op_error_mv = 1000*abs(v(vout) - 1.2)
+  echo "load $load: vout_op_error_mv = $&op_error_mv"
+  if op_error_mv gt 30
+    set op_bad = 1
+  end
   noise v(vout) vrail dec 20 10 100k
   let held = onoise_total
   set last = $curplot
@@ -52,6 +59,10 @@ foreach load 0.1m 10m
     let worst = total_uv
   end
 end
-echo "vn_uvrms = $&worst"
+if $op_bad eq 0
+  echo "vn_uvrms = $&worst"
+else
+  echo "noise: VOUT is more than 30 mV from 1.200 V at the operating point, so no figure"
+end
 .endc
 .end

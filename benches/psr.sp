@@ -34,10 +34,17 @@ Rheld xanalog.vscale xanalog.vh 1g
 .options rshunt=1e12
 
 .control
+set op_bad = 0
 let worst = 1000
 foreach load 0.1m 10m
   alterparam load=$load
   reset
+  op
+  let op_error_mv = 1000*abs(v(vout) - 1.2)
+  echo "load $load: vout_op_error_mv = $&op_error_mv"
+  if op_error_mv gt 30
+    set op_bad = 1
+  end
   ac dec 10 1k 1meg
   meas ac gain_100k find vdb(vout) at=100k
   set last = $curplot
@@ -48,6 +55,10 @@ foreach load 0.1m 10m
     let worst = psr_case
   end
 end
-echo "psr_db = $&worst"
+if $op_bad eq 0
+  echo "psr_db = $&worst"
+else
+  echo "psr: VOUT is more than 30 mV from 1.200 V at the operating point, so no figure"
+end
 .endc
 .end

@@ -1,37 +1,15 @@
 pocketldo startup: whole circuit on a 10 us supply ramp, reset rising at 0 or 10 us, light and heavy load
 .include ../spice/ldo_top.spice
 
-.param t_ramp=10u t_reset=0 load=0.1m
+.param t_ramp=10u t_reset=10n load=0.1m
+.param t_code=1 trim_code=16 kick_code=16
 
-* rail ramps from zero; logic supply and reference are up
-Vrail rail_src 0 PWL(0 0 {t_ramp} {vdd})
-Rrail rail_src vin 0.2
-Vlogic vddl_src 0 {vddl}
-Rlogic vddl_src vddl 2
-Clogic vddl 0 100p
-Vreference vref_src 0 {vref}
-Rreference vref_src vref 100
-
-* clock, and reset released with a real edge
-Vclock_control clock_control 0 1
-Aclock clock_control clk clock_50m
-.model clock_50m d_osc(cntl_array=[0 2] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=0 rise_delay=20p fall_delay=20p)
-Vreset reset_src 0 PWL(0 0 {t_reset+10n} 0 {t_reset+12n} {vddl})
-Rreset reset_src rst_n 1k
-
-* code 16
-Vtrim_low trim_low_src 0 0
-Vtrim_high trim_high_src 0 {vddl}
-Rtrim0 trim_low_src trim0 1k
-Rtrim1 trim_low_src trim1 1k
-Rtrim2 trim_low_src trim2 1k
-Rtrim3 trim_low_src trim3 1k
-Rtrim4 trim_high_src trim4 1k
+* rail ramps from zero; logic supply and reference are up; code 16 throughout
+.include macro_fixture.spice
 
 * a resistive load, which draws its share as the output rises
 Rload vout 0 {1.2/load}
 
-Xtop vin 0 vout vref vddl clk rst_n trim0 trim1 trim2 trim3 trim4 ldo_top
 
 * d_cosim cannot step back when ngspice rejects a timestep. At reltol 1e-4, sampling pulses during
 * the rail ramp left the two out of step and the timestep collapsed; a 1% band needs no more than 1e-3.
@@ -41,10 +19,13 @@ Xtop vin 0 vout vref vddl clk rst_n trim0 trim1 trim2 trim3 trim4 ldo_top
 * Each case runs to 60 us. VH still moves toward VSCALE with the filter's time constant of
 * milliseconds, so final is VOUT over the last 2.56 us plus VSCALE - VH over the same period (the
 * settled hold offset, under 2 mV, is left out). Settling is the last time VOUT leaves the 1% band.
+* A case whose final VOUT is more than 30 mV from 1.200 V, or that never reached the band, voids
+* the figure.
 .control
 let worst = 0
 let cases = 0
-foreach reset 0 10u
+set dead = 0
+foreach reset 10n 10.01u
   foreach load 0.1m 10m
     alterparam t_reset=$reset
     alterparam load=$load
@@ -59,6 +40,12 @@ foreach reset 0 10u
     let t_low = 0
     let t_high = 0
     meas tran t_low when v(vout)=low cross=last
+    if t_low eq 0
+      set dead = 1
+    end
+    if abs(final - 1.2) gt 0.03
+      set dead = 1
+    end
     meas tran t_high when v(vout)=high cross=last
     if t_low gt t_high
       let settle = t_low
@@ -78,6 +65,10 @@ foreach reset 0 10u
   end
 end
 echo "cases = $&cases"
-echo "settle_us = $&worst"
+if $dead eq 0
+  echo "settle_us = $&worst"
+else
+  echo "startup: a case ended more than 30 mV from 1.200 V or never reached its band, so no settling time"
+end
 .endc
 .end

@@ -100,18 +100,15 @@ proc ngspice_command {channel command} {
     }
 }
 
-proc simulate {channel what temperature maximum_step} {
+proc simulate {channel what temperature} {
     ngspice_command $channel "reset"
     ngspice_command $channel "set temp=$temperature"
     set output {}
     foreach line $::control_lines {
-        if {[string match "tran *" $line]} {
-            set line [regsub { 10n uic$} $line " $maximum_step uic"]
-        }
         append output [ngspice_command $channel $line] \n
     }
     if {[regexp -nocase {timestep too small} $output]} {
-        return -code error -errorcode COLLAPSE "$what: the timestep collapsed"
+        error "$what: the timestep collapsed"
     }
     if {[regexp -nocase {(error|simulation interrupted)[^\n]*} $output message]} {
         fail "$what: ngspice: $message"
@@ -143,10 +140,9 @@ close $channel
 set log [open [file join $folder trim.log] w]
 
 # One session measures at code 16 and verifies the chosen code, so the mismatch draw is the same in
-# both. d_cosim cannot step back when ngspice rejects a timestep, and now and then the timestep
-# collapses at a sequencer edge; a session left that way does not run its logic again. The whole
-# procedure is then repeated once in a new session with a 2 ns maximum step, and the output says so.
-proc procedure {deck maximum_step} {
+# both. d_cosim cannot step back when ngspice rejects a timestep, so a transient that collapses is
+# not repeated but fails the run.
+proc procedure {deck} {
     global target step_fraction reference_nominal supply logic_supply temperature
     set ngspice [open "|ngspice -p 2>@1" r+]
     fconfigure $ngspice -buffering line
@@ -156,7 +152,7 @@ proc procedure {deck maximum_step} {
         # untrimmed at 25 C and 1.8 V, the tester's conditions
         ngspice_command $ngspice "alterparam vdd=1.8"
         ngspice_command $ngspice "alterparam vddl=1.2"
-        set untrimmed [simulate $ngspice "code 16 at 25 C" 25 $maximum_step]
+        set untrimmed [simulate $ngspice "code 16 at 25 C" 25]
         if {[catch {
             set settle [measure::remaining $untrimmed]
             set vout_16 [expr {[measure::get $untrimmed vout_light] + [dict get $settle remaining]}]
@@ -171,7 +167,7 @@ proc procedure {deck maximum_step} {
         ngspice_command $ngspice "alterparam kick_code=$kick"
         ngspice_command $ngspice "alterparam vdd=$supply"
         ngspice_command $ngspice "alterparam vddl=$logic_supply"
-        set trimmed [simulate $ngspice "code $code at $temperature C" $temperature $maximum_step]
+        set trimmed [simulate $ngspice "code $code at $temperature C" $temperature]
         if {[catch {measure::regulate $trimmed} figures]} {
             fail "code $code at $temperature C: $figures"
         }
@@ -182,13 +178,7 @@ proc procedure {deck maximum_step} {
     return [list $vout_16 $code $figures]
 }
 
-if {[catch {procedure $deck 10n} result options] && [dict get $options -errorcode] eq "COLLAPSE"} {
-    puts $log "** $result; the procedure is repeated with a 2 ns maximum step"
-    puts "retried_with_2ns_step = 1"
-    if {[catch {procedure $deck 2n} result options]} {
-        fail $result
-    }
-} elseif {[dict get $options -code] != 0} {
+if {[catch {procedure $deck} result]} {
     fail $result
 }
 lassign $result vout_16 code figures
@@ -199,4 +189,5 @@ puts [format "vout_16_v = %.6f" $vout_16]
 puts "code = $code"
 puts [format "vout_err_mv = %.4f" [dict get $figures vout_err_mv]]
 puts [format "settle_remaining_mv = %.4f" [dict get $figures settle_remaining_mv]]
+puts [format "hold_offset_mv = %.4f" [dict get $figures hold_offset_mv]]
 puts "reference_v = $reference"

@@ -3,7 +3,6 @@
 namespace eval measure {
     variable target 1.200
     variable light_load 1e-4
-    variable window_periods 2
 }
 
 # name = number lines, as ngspice prints .meas results; anything else is ignored
@@ -29,38 +28,45 @@ proc measure::get {values name} {
     return $value
 }
 
-# The hold node moves by alpha*(VSCALE + offset - VH) each period. Two windows with different
-# VSCALE - VH give alpha; the drift in the first window over alpha is what VH still has to move
-# before it settles, and VOUT follows VH at unity gain.
+# The hold node moves by alpha*(settled offset - gap) each period, the gap being VH - VSCALE in uV.
+# The light window's drift against the far-code window's gives alpha, and the light window's drift
+# over alpha is what VH still has to move before it settles. VOUT follows VH at unity gain.
 proc measure::remaining {values} {
-    variable window_periods
-    foreach prefix {light kick} {
-        set start [get $values vh_${prefix}_0]
-        set end [get $values vh_${prefix}_1]
-        set drift($prefix) [expr {($end - $start) / $window_periods}]
-        set error($prefix) [expr {[get $values vscale_$prefix] - ($start + $end) / 2.0}]
+    foreach window {light kick} {
+        set periods [get $values ${window}_periods]
+        if {$periods < 1} {
+            error "the $window window spans $periods sampling periods"
+        }
+        set start [get $values gap_${window}_0]
+        set end [get $values gap_${window}_1]
+        set drift($window) [expr {($end - $start) / double($periods)}]
+        set gap($window) [expr {($start + $end) / 2.0}]
     }
-    set span [expr {$error(kick) - $error(light)}]
-    if {abs($span) < 5e-3} {
-        error "the drift reference window moved VSCALE - VH by only [format %.3g [expr {$span * 1e3}]] mV"
+    set span [expr {$gap(light) - $gap(kick)}]
+    if {abs($span) < 5e3} {
+        error "the drift reference window moved VH - VSCALE by only [format %.3g [expr {$span * 1e-3}]] mV"
     }
     set alpha [expr {($drift(kick) - $drift(light)) / $span}]
     if {$alpha <= 0 || $alpha > 0.1} {
         error "alpha per period of [format %.3g $alpha] is not that of a sampled RC filter"
     }
-    return [dict create alpha $alpha remaining [expr {$drift(light) / $alpha}]]
+    set remaining [expr {$drift(light) / $alpha}]
+    return [dict create alpha $alpha remaining [expr {$remaining * 1e-6}] \
+        offset [expr {($gap(light) + $remaining) * 1e-6}]]
 }
 
-# Figures of the regulate bench, in the units of the specification
+# Figures of the regulate bench, in the units of the specification. The heavy window's VH has
+# moved on from the light window's, so its own gap sets what remains there.
 proc measure::regulate {values} {
     variable target
     variable light_load
     set settle [remaining $values]
-    set remaining [dict get $settle remaining]
+    set offset [dict get $settle offset]
+    set settled(light) [expr {[get $values vout_light] + [dict get $settle remaining]}]
+    set settled(heavy) [expr {[get $values vout_heavy] + $offset - [get $values gap_heavy] * 1e-6}]
     set worst 0.0
     foreach load {light heavy} {
-        set settled [expr {[get $values vout_$load] + $remaining}]
-        set worst [expr {max($worst, abs($settled - $target))}]
+        set worst [expr {max($worst, abs($settled($load) - $target))}]
     }
     set ripple [expr {max([get $values ripple_light], [get $values ripple_heavy])}]
     set iq [expr {-[get $values irail_light] - $light_load}]
@@ -69,7 +75,8 @@ proc measure::regulate {values} {
         ripple_pp_mv [expr {$ripple * 1e3}] \
         iq_ua [expr {$iq * 1e6}] \
         alpha [dict get $settle alpha] \
-        settle_remaining_mv [expr {$remaining * 1e3}]]
+        hold_offset_mv [expr {$offset * 1e3}] \
+        settle_remaining_mv [expr {[dict get $settle remaining] * 1e3}]]
 }
 
 proc measure::print {figures} {

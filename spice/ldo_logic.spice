@@ -24,6 +24,6 @@ xclmp CLMP clmp_a VDDL VSS sg13g2_buf_2
 + rise_delay=100p fall_delay=100p)
 .model ldo_logic_seq d_cosim(simulation="$ROOT/build/logic/ldo_seq.so" delay=100p)
 .model ldo_logic_dac dac_bridge(out_low=0 out_high={vddl} out_undef={vddl}
-+ input_load=1f t_rise=500p t_fall=500p)
++ input_load=1f t_rise=2n t_fall=2n)
 
 .ends ldo_logic

@@ -13,8 +13,9 @@ test measure-known-1 {settled error adds the remaining hold drift, heavy load wo
     set figures [figures_of regulate_known.log]
     list [near [dict get $figures vout_err_mv] 4.0 0.01] \
         [near [dict get $figures alpha] 1.0e-3 1e-6] \
-        [near [dict get $figures settle_remaining_mv] -3.0 0.01]
-} -result {1 1 1}
+        [near [dict get $figures settle_remaining_mv] -2.5 0.01] \
+        [near [dict get $figures hold_offset_mv] -0.5 0.001]
+} -result {1 1 1 1}
 
 test measure-known-2 {light load worst when the loads are swapped} -body {
     set figures [figures_of regulate_swapped.log]
@@ -28,7 +29,7 @@ test measure-ripple-iq {ripple is the worse window, Iq is rail current less the 
 
 test measure-missing {a missing measure fails} -body {
     figures_of regulate_missing.log
-} -returnCodes error -match glob -result {*vh_kick_1*missing*}
+} -returnCodes error -match glob -result {*gap_kick_1*missing*}
 
 test measure-garbled {a failed measure fails} -body {
     figures_of regulate_garbled.log

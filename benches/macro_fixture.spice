@@ -1,0 +1,33 @@
+* pocketldo whole-circuit fixture: supplies, clock, reset, trim code and the macro
+* The including deck sets t_ramp, t_reset, t_code, trim_code and kick_code.
+
+* supplies and reference through their source impedances
+Vrail rail_src 0 PWL(0 0 {t_ramp} {vdd})
+Rrail rail_src vin 0.2
+Vlogic vddl_src 0 {vddl}
+Rlogic vddl_src vddl 2
+Clogic vddl 0 100p
+Vreference vref_src 0 {vref}
+Rreference vref_src vref 100
+
+* 50 MHz bench clock as an event source, reset with a real edge
+Vclock_control clock_control 0 1
+Aclock clock_control clk clock_50m
+.model clock_50m d_osc(cntl_array=[0 2] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=0 rise_delay=20p fall_delay=20p)
+Vreset reset_src 0 PWL(0 0 {t_reset} 0 {t_reset+2n} {vddl})
+Rreset reset_src rst_n 1k
+
+* trim code, then kick_code from t_code on (bit k of a code: floor(c/2^k) - 2*floor(c/2^(k+1)))
+.func trim_bit(c, k) {floor(c/2^k) - 2*floor(c/2^(k+1))}
+Vtrim0 trim0_src 0 PWL(0 {vddl*trim_bit(trim_code,0)} {t_code} {vddl*trim_bit(trim_code,0)} {t_code+2n} {vddl*trim_bit(kick_code,0)})
+Vtrim1 trim1_src 0 PWL(0 {vddl*trim_bit(trim_code,1)} {t_code} {vddl*trim_bit(trim_code,1)} {t_code+2n} {vddl*trim_bit(kick_code,1)})
+Vtrim2 trim2_src 0 PWL(0 {vddl*trim_bit(trim_code,2)} {t_code} {vddl*trim_bit(trim_code,2)} {t_code+2n} {vddl*trim_bit(kick_code,2)})
+Vtrim3 trim3_src 0 PWL(0 {vddl*trim_bit(trim_code,3)} {t_code} {vddl*trim_bit(trim_code,3)} {t_code+2n} {vddl*trim_bit(kick_code,3)})
+Vtrim4 trim4_src 0 PWL(0 {vddl*trim_bit(trim_code,4)} {t_code} {vddl*trim_bit(trim_code,4)} {t_code+2n} {vddl*trim_bit(kick_code,4)})
+Rtrim0 trim0_src trim0 1k
+Rtrim1 trim1_src trim1 1k
+Rtrim2 trim2_src trim2 1k
+Rtrim3 trim3_src trim3 1k
+Rtrim4 trim4_src trim4 1k
+
+Xtop vin 0 vout vref vddl clk rst_n trim0 trim1 trim2 trim3 trim4 ldo_top
