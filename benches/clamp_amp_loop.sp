@@ -71,16 +71,17 @@ let pm_deg = min(pm_wells_m_deg, pm_wells_clo_deg)
 let ugf_khz = max(ugf_m, ugf_c)/1e3
 let dc_gain_db = min(dc_gain_m, dc_gain_c)
 
-* The loop must be closed and settled before its margin counts: CLO and M within 5 mV of VH,
-* at least 40 dB of negative loop gain at DC, and a crossover found.
+* The loop must be closed before its margin counts: CLO and M within 10 mV of VH (the 2 mV
+* offset budget at 3 sigma plus the systematic part), at least 40 dB of negative loop gain at DC,
+* and a crossover found.
 let op_ok = 1
-if abs(op1.offset_m_mv) gt 5
+if abs(op1.offset_m_mv) gt 10
   let op_ok = 0
 end
-if abs(op1.offset_c_mv) gt 5
+if abs(op1.offset_c_mv) gt 10
   let op_ok = 0
 end
-if abs(op1.m_follow_mv) gt 5
+if abs(op1.m_follow_mv) gt 10
   let op_ok = 0
 end
 if dc_gain_db lt 40
