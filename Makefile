@@ -10,7 +10,7 @@ CONFIG := signoff/pocketldo.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all netlists logic layout test regulate signoff clean
+.PHONY: all netlists logic layout test regulate signoff crossings clean
 
 all: netlists logic layout
 
@@ -52,6 +52,16 @@ regulate: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# each block's shortest bench and every whole-circuit bench at the crossings of the ranges
+# that the sign-off corners leave out; a longer run outside CI, recorded in doc/design_notes.rst
+CROSSINGS := ss_cold_high,ff_hot_low,ff_wcs,ss_bcs
+CROSSING_BENCHES := divider hold_offset clamp_loop loop bias_start shift_gap ea_offset clamp_engaged \
+    regulate load_step startup trim
+
+crossings: all
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	    --samples 0 --out build/crossings 2>&1 | tee build/crossings.log
 
 clean:
 	rm -rf build spec
