@@ -106,8 +106,8 @@ C {lab_pin.sym} 2040 250 0 1 {name=p61 sig_type=std_logic lab=BPB}
 C {lab_pin.sym} 2000 220 0 0 {name=p62 sig_type=std_logic lab=BPC}
 C {lab_pin.sym} 2040 190 0 1 {name=p63 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 2040 220 0 1 {name=p64 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/cap_cmim.sym} 200 440 0 0 {name=CF model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-T {droop detector, 2 pF cmim: couples a falling VOUT into MCG's source} 180 365 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 200 440 0 0 {name=CF model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+T {droop detector, 8 pF cmim: couples a falling VOUT into MCG's source, large so the 1.25 uA threshold is 0.16 V/us} 180 365 0 0 0.15 0.15 {}
 C {lab_pin.sym} 200 410 0 0 {name=p65 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 200 470 0 0 {name=p66 sig_type=std_logic lab=DS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 460 440 0 0 {name=MCG l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 440 440 0 0 {name=p68 sig_type=std_logic lab=BCG}
 C {lab_pin.sym} 480 470 0 1 {name=p69 sig_type=std_logic lab=DS}
 C {lab_pin.sym} 480 440 0 1 {name=p70 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 440 0 0 {name=MQ l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {2 uA standing current of the detector} 700 365 0 0 0.15 0.15 {}
+T {standing current, 2u/2u: 2 uA, enough for MCG to follow a fast droop} 700 365 0 0 0.15 0.15 {}
 C {lab_pin.sym} 740 410 0 1 {name=p71 sig_type=std_logic lab=DS}
 C {lab_pin.sym} 700 440 0 0 {name=p72 sig_type=std_logic lab=IBEA}
 C {lab_pin.sym} 740 470 0 1 {name=p73 sig_type=std_logic lab=VSS}
@@ -140,20 +140,20 @@ C {lab_pin.sym} 1520 410 0 1 {name=p83 sig_type=std_logic lab=BCM}
 C {lab_pin.sym} 1480 440 0 0 {name=p84 sig_type=std_logic lab=BCM}
 C {lab_pin.sym} 1520 470 0 1 {name=p85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 440 0 1 {name=p86 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 440 0 0 {name=MPDD l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {detector mirror input} 1740 365 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 440 0 0 {name=MPDD l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {detector mirror input, 5u/1u: short for speed} 1740 365 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1780 470 0 1 {name=p87 sig_type=std_logic lab=DD}
 C {lab_pin.sym} 1740 440 0 0 {name=p88 sig_type=std_logic lab=DD}
 C {lab_pin.sym} 1780 410 0 1 {name=p89 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 1780 440 0 1 {name=p90 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2020 440 0 0 {name=MPDDO l=2u w=10u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
-T {detector mirror output, x2} 2000 365 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2020 440 0 0 {name=MPDDO l=1u w=5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+T {detector mirror output, x4: 8 uA standing into BND} 2000 365 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2040 470 0 1 {name=p91 sig_type=std_logic lab=BND}
 C {lab_pin.sym} 2000 440 0 0 {name=p92 sig_type=std_logic lab=DD}
 C {lab_pin.sym} 2040 410 0 1 {name=p93 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 2040 440 0 1 {name=p94 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 660 0 0 {name=MNS l=2u w=4.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {threshold sink, 4.5u/2u: below it no droop current reaches MD} 180 585 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 660 0 0 {name=MNS l=2u w=13u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {threshold sink, 13u/2u: 13 uA against 8 uA, a hold-off margin of 62% for mismatch} 180 585 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 630 0 1 {name=p95 sig_type=std_logic lab=BND}
 C {lab_pin.sym} 180 660 0 0 {name=p96 sig_type=std_logic lab=IBEA}
 C {lab_pin.sym} 220 690 0 1 {name=p97 sig_type=std_logic lab=VSS}
@@ -242,3 +242,96 @@ C {lab_pin.sym} 1780 850 0 1 {name=p151 sig_type=std_logic lab=Y2}
 C {lab_pin.sym} 1740 880 0 0 {name=p152 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1780 910 0 1 {name=p153 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1780 880 0 1 {name=p154 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 200 1100 0 0 {name=CR model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+T {rise detector, 8 pF cmim: couples a rising VOUT into MRG's source} 180 1025 0 0 0.15 0.15 {}
+C {lab_pin.sym} 200 1070 0 0 {name=p_CR_t sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 200 1130 0 0 {name=p_CR_b sig_type=std_logic lab=RS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 1100 0 0 {name=MRG l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {common gate on VSS, so RS sits one |VGS| above ground} 440 1025 0 0 0.15 0.15 {}
+C {lab_pin.sym} 480 1130 0 1 {name=p_MRG_d sig_type=std_logic lab=RD}
+C {lab_pin.sym} 440 1100 0 0 {name=p_MRG_g sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 1070 0 1 {name=p_MRG_s sig_type=std_logic lab=RS}
+C {lab_pin.sym} 480 1100 0 1 {name=p_MRG_b sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 1100 0 0 {name=MRQ l=8u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {standing current, 2.5u/8u: 0.5 uA, long like MRS so the two track} 700 1025 0 0 0.15 0.15 {}
+C {lab_pin.sym} 740 1130 0 1 {name=p_MRQ_d sig_type=std_logic lab=RS}
+C {lab_pin.sym} 700 1100 0 0 {name=p_MRQ_g sig_type=std_logic lab=BPF}
+C {lab_pin.sym} 740 1070 0 1 {name=p_MRQ_s sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 740 1100 0 1 {name=p_MRQ_b sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 1100 0 0 {name=MRD l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {rise mirror input} 960 1025 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1000 1070 0 1 {name=p_MRD_d sig_type=std_logic lab=RD}
+C {lab_pin.sym} 960 1100 0 0 {name=p_MRD_g sig_type=std_logic lab=RD}
+C {lab_pin.sym} 1000 1130 0 1 {name=p_MRD_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1000 1100 0 1 {name=p_MRD_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 1100 0 0 {name=MRDO l=1u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+T {rise mirror output, x2: 1 uA standing out of BNU} 1220 1025 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1260 1070 0 1 {name=p_MRDO_d sig_type=std_logic lab=BNU}
+C {lab_pin.sym} 1220 1100 0 0 {name=p_MRDO_g sig_type=std_logic lab=RD}
+C {lab_pin.sym} 1260 1130 0 1 {name=p_MRDO_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1260 1100 0 1 {name=p_MRDO_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1100 0 0 {name=MRS l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {threshold source, 8u/8u: 1.6 uA against 1 uA, a hold-off margin of 60%} 1480 1025 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 1130 0 1 {name=p_MRS_d sig_type=std_logic lab=BNU}
+C {lab_pin.sym} 1480 1100 0 0 {name=p_MRS_g sig_type=std_logic lab=BPF}
+C {lab_pin.sym} 1520 1070 0 1 {name=p_MRS_s sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 1520 1100 0 1 {name=p_MRS_b sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1100 0 0 {name=MU l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pull-up diode, 1u/0.4u} 1740 1025 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1780 1130 0 1 {name=p_MU_d sig_type=std_logic lab=BNU}
+C {lab_pin.sym} 1740 1100 0 0 {name=p_MU_g sig_type=std_logic lab=BNU}
+C {lab_pin.sym} 1780 1070 0 1 {name=p_MU_s sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 1780 1100 0 1 {name=p_MU_b sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2020 1100 0 0 {name=MPU l=0.4u w=1u ng=1 m=20 model=sg13_hv_pmos spiceprefix=X}
+T {PG pull-up, 20 x 1u/0.4u: sources only while VOUT rises, no static current} 2000 1025 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2040 1130 0 1 {name=p_MPU_d sig_type=std_logic lab=PG}
+C {lab_pin.sym} 2000 1100 0 0 {name=p_MPU_g sig_type=std_logic lab=BNU}
+C {lab_pin.sym} 2040 1070 0 1 {name=p_MPU_s sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 2040 1100 0 1 {name=p_MPU_b sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1320 0 0 {name=MIP l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {8 x MU: a rise sets INH within tens of ns} 180 1245 0 0 0.15 0.15 {}
+C {lab_pin.sym} 220 1350 0 1 {name=p_MIP_d sig_type=std_logic lab=INH}
+C {lab_pin.sym} 180 1320 0 0 {name=p_MIP_g sig_type=std_logic lab=BNU}
+C {lab_pin.sym} 220 1290 0 1 {name=p_MIP_s sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 220 1320 0 1 {name=p_MIP_b sig_type=std_logic lab=VIN}
+C {sg13g2_pr/cap_cmim.sym} 460 1320 0 0 {name=CINH model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
+T {0.25 pF hold of INH} 440 1245 0 0 0.15 0.15 {}
+C {lab_pin.sym} 460 1290 0 0 {name=p_CINH_t sig_type=std_logic lab=INH}
+C {lab_pin.sym} 460 1350 0 0 {name=p_CINH_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1320 0 0 {name=MIN l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {INH discharge, about 0.25 uA: holds the droop detector off for about 1 us} 700 1245 0 0 0.15 0.15 {}
+C {lab_pin.sym} 740 1290 0 1 {name=p_MIN_d sig_type=std_logic lab=INH}
+C {lab_pin.sym} 700 1320 0 0 {name=p_MIN_g sig_type=std_logic lab=IBEA}
+C {lab_pin.sym} 740 1350 0 1 {name=p_MIN_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 1320 0 1 {name=p_MIN_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 1320 0 0 {name=MBD l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {shunts BND while INH is high} 960 1245 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1000 1290 0 1 {name=p_MBD_d sig_type=std_logic lab=BND}
+C {lab_pin.sym} 960 1320 0 0 {name=p_MBD_g sig_type=std_logic lab=INH}
+C {lab_pin.sym} 1000 1350 0 1 {name=p_MBD_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1000 1320 0 1 {name=p_MBD_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 1320 0 0 {name=MINB l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2 x MD: a droop pulls INHB down within tens of ns} 1220 1245 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1260 1290 0 1 {name=p_MINB_d sig_type=std_logic lab=INHB}
+C {lab_pin.sym} 1220 1320 0 0 {name=p_MINB_g sig_type=std_logic lab=BND}
+C {lab_pin.sym} 1260 1350 0 1 {name=p_MINB_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1260 1320 0 1 {name=p_MINB_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1500 1320 0 0 {name=CINHB model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
+T {0.25 pF hold of INHB, referred to VIN} 1480 1245 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1500 1290 0 0 {name=p_CINHB_t sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 1500 1350 0 0 {name=p_CINHB_b sig_type=std_logic lab=INHB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1320 0 0 {name=MIPB l=8u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {INHB recharge, about 0.25 uA: holds the rise detector off for about 1 us} 1740 1245 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1780 1350 0 1 {name=p_MIPB_d sig_type=std_logic lab=INHB}
+C {lab_pin.sym} 1740 1320 0 0 {name=p_MIPB_g sig_type=std_logic lab=BPF}
+C {lab_pin.sym} 1780 1290 0 1 {name=p_MIPB_s sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 1780 1320 0 1 {name=p_MIPB_b sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2020 1320 0 0 {name=MBU l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {shunts BNU to VIN while INHB is low} 2000 1245 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2040 1350 0 1 {name=p_MBU_d sig_type=std_logic lab=BNU}
+C {lab_pin.sym} 2000 1320 0 0 {name=p_MBU_g sig_type=std_logic lab=INHB}
+C {lab_pin.sym} 2040 1290 0 1 {name=p_MBU_s sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 2040 1320 0 1 {name=p_MBU_b sig_type=std_logic lab=VIN}
+T {Each detector holds the other off for about 1 us after it fires. Without this, a droop kick makes
+VOUT rise fast enough to fire the rise detector, whose kick lets VOUT fall at I_load / C_out (0.67 V/us at
+0.1 mA), which fires the droop detector again: the pair oscillated from a 1.4 V start at tt.} 180 1420 0 0 0.2 0.2 {}
