@@ -35,10 +35,16 @@ rshort vout 0 1e9
 .control
 set noaskquit
 
-* regulation, released then engaged
+* full load, released then engaged
 tran 5n 40u 0 10n
 meas tran vout_free avg v(vout) from=12u to=15u
 meas tran vout_clamped avg v(vout) from=35u to=40u
+
+* light load, released then engaged
+alter iload dc=0.1m
+tran 5n 40u 0 10n
+meas tran vlight_free avg v(vout) from=12u to=15u
+meas tran vlight_clamped avg v(vout) from=35u to=40u
 
 * output shorted through 1 ohm, released then engaged
 alter rshort r=1
@@ -50,7 +56,9 @@ let ishort_free_ma = vshort_free*1000
 let ilimit_ma = vshort_clamped*1000
 let free_err_mv = abs(tran1.vout_free - 1.2)*1000
 let clamped_err_mv = abs(tran1.vout_clamped - 1.2)*1000
-print free_err_mv ishort_free_ma ilimit_ma
+let light_free_err_mv = abs(tran2.vlight_free - 1.2)*1000
+let vout_err_light_mv = abs(tran2.vlight_clamped - 1.2)*1000
+print free_err_mv light_free_err_mv vout_err_light_mv ishort_free_ma ilimit_ma
 
 * A loop that does not regulate with the clamp off leaves the figure absent, so the row fails.
 if free_err_mv lt 30

@@ -19,8 +19,8 @@ C {lab_pin.sym} 480 30 0 1 {name=p5 sig_type=std_logic lab=CS}
 C {lab_pin.sym} 440 0 0 0 {name=p6 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 480 -30 0 1 {name=p7 sig_type=std_logic lab=ND}
 C {lab_pin.sym} 480 0 0 1 {name=p8 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=RCS w=1u l=90u model=rppd body=VIN spiceprefix=X b=0 m=1}
-T {sense load, rppd 1u x 90u (23 kohm) to CLMPB, which is at ground while the clamp is on; over an n-well on VIN, since the cell has no ground pin} 700 -75 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=RCS w=1u l=110u model=rppd body=VIN spiceprefix=X b=0 m=1}
+T {sense load, rppd 1u x 110u (29 kohm) to CLMPB, which is at ground while the clamp is on; over an n-well on VIN, since the cell has no ground pin} 700 -75 0 0 0.15 0.15 {}
 C {lab_pin.sym} 720 -30 0 0 {name=p9 sig_type=std_logic lab=CS}
 C {lab_pin.sym} 720 30 0 0 {name=p10 sig_type=std_logic lab=CLMPB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 980 0 0 0 {name=MSI l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -30,11 +30,11 @@ C {lab_pin.sym} 960 0 0 0 {name=p12 sig_type=std_logic lab=CLMPB}
 C {lab_pin.sym} 1000 -30 0 1 {name=p13 sig_type=std_logic lab=CS}
 C {lab_pin.sym} 1000 0 0 1 {name=p14 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 0 0 0 {name=MDI l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {diode into PG, well on NI: conducts once CS is one |VGS| above PG, about 35 to 50 mA of pass current} 1220 -75 0 0 0.15 0.15 {}
+T {diode into PG, 4u/0.4u, well on VIN: conducts once CS is one |VGS| above PG, at 37 to 58 mA of pass current. With its well on NI, PG's p+ forward-biased into it at light load and VOUT sat 70 mV high (fast_hot).} 1220 -75 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1260 30 0 1 {name=p15 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1220 0 0 0 {name=p16 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1260 -30 0 1 {name=p17 sig_type=std_logic lab=NI}
-C {lab_pin.sym} 1260 0 0 1 {name=p18 sig_type=std_logic lab=NI}
+C {lab_pin.sym} 1260 0 0 1 {name=p18 sig_type=std_logic lab=VIN}
 T {The clamp limits the pass current through a sense of it, not through a diode that the amplifier
 must outpull: with a 2.5u/0.4u diode on PG, VOUT sat 144 mV low at 10 mA (tt) while the clamp was on.
 Below the limit, nothing flows into PG, so the amplifier regulates as if the clamp were off.} 180 100 0 0 0.2 0.2 {}
