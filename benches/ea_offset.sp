@@ -16,29 +16,39 @@ xamp vin 0 vout vh pg ibea error_amp
 xpass vin pg vout 0 pass_device
 xclamp vin pg clampb gate_clamp
 rclampb vin clampb 1k
-iload vout 0 dc 0.1m
+
+* resistive loads, 0.1 mA and 10 mA at 1.2 V; unlike a current sink they cannot pull VOUT below
+* ground, which an operating point found at 10 mA for one mismatch seed
+rload vout 0 12k
 
 .options method=gear
 .control
 set noaskquit
 
 * both loads, then VH 10 mV lower to show that VOUT follows it
-dc iload 0.1m 10m 9.9m
-let offset_mv = (v(vout) - v(vh))*1000
-let pg_v = v(pg)
-let vout_v = v(vout)
+op
+let light_mv = (v(vout) - v(vh))*1000
+let vout_light_v = v(vout)
+let pg_light_v = v(pg)
+alter rload r=120
+op
+let heavy_mv = (v(vout) - v(vh))*1000
+let vout_heavy_v = v(vout)
+let pg_heavy_v = v(pg)
 alter vheld dc=1.19
-dc iload 0.1m 10m 9.9m
-let follow = (dc1.vout_v - v(vout))/0.01
+op
+let follow_heavy = (op2.vout_heavy_v - v(vout))/0.01
+alter rload r=12k
+op
+let follow_light = (op1.vout_light_v - v(vout))/0.01
 
-let light_mv = dc1.offset_mv[0]
-let heavy_mv = dc1.offset_mv[1]
-let vout_light_v = dc1.vout_v[0]
-let vout_heavy_v = dc1.vout_v[1]
-let pg_light_v = dc1.pg_v[0]
-let pg_heavy_v = dc1.pg_v[1]
-let follow_light = follow[0]
-let follow_heavy = follow[1]
+let light_mv = op1.light_mv
+let heavy_mv = op2.heavy_mv
+let vout_light_v = op1.vout_light_v
+let vout_heavy_v = op2.vout_heavy_v
+let pg_light_v = op1.pg_light_v
+let pg_heavy_v = op2.pg_heavy_v
+let follow_heavy = op3.follow_heavy
 print light_mv heavy_mv vout_light_v vout_heavy_v pg_light_v pg_heavy_v follow_light follow_heavy
 
 * The figure is printed only when VOUT regulates at both loads and follows VH, so an open loop or a
