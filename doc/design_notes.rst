@@ -19,10 +19,8 @@ Tap tree starved of gate drive
    tree's wells were on VIN, so body effect lifted |Vth| close to the 1.2 V of gate drive, and
    4 um switches passed only 1.6 uA into 60 pF. Fix: the 62 switches are 16 um wide with their
    wells on VREF, which lies above every tap, so no junction can forward-bias. The divider alone now
-   brings 60 pF to within 5 mV in 30 us. The remaining tail is the divider's 97 kohm output
-   resistance with C_hold, about 6 us, so VH is still about 7 mV short at bypass release at tt.
-   The regulate and trim benches measure that remainder and add it (see below). A lower-impedance
-   divider is the proper cure and is listed as open.
+   brings 60 pF to within 5 mV in 30 us. The divider was later rebuilt with a lower output resistance,
+   and startup now prints VH - VSCALE at bypass release of -0.3 to -0.4 mV.
 
 Settled hold offset of +12 mV at the first cut of sample_core
    Cause: the dummies and S3 put about 0.7 fC a cycle onto VH. Each dummy hands its channel charge
@@ -62,6 +60,45 @@ Level shifter pulse width 11% long at slow_cold
    Cause: OUT was taken from one latch node and OUTB from the other, so one edge carried the input
    inverter's delay twice. Fix: both outputs come from one latch node, and a wider input inverter
    brings the error to 0.9%.
+
+Overshoot of 190 to 204 mV on load release
+   Cause: at 10 mA the amplifier's gm is about 85 uS, set by the 1 MHz UGF, so tens of mV of error
+   give only a few uA while PG must rise about 0.4 V, and Cc couples about 9% of PG's swing into
+   VOUT. Fix: a capacitor-coupled rise detector (CR 8 pF into a PMOS common-gate stage) pulls PG
+   toward VIN only while VOUT rises. Overshoot is now 80 to 104 mV over the corners (load_step).
+
+The two detectors oscillated against each other
+   Symptom: VOUT swung between 1.1 and 1.78 V at tt. Cause: a droop kick makes VOUT rebound fast
+   enough to fire the rise detector, whose kick turns the pass device off, so VOUT falls at
+   I_load/C_out (0.67 V/us at 0.1 mA), well above the droop threshold, and the droop detector fires
+   again. Fix: each detector holds the other off for about 1 us (nodes INH and INHB).
+
+A dip after the release
+   After the overshoot VOUT falls 32 to 49 mV below 1.2 V in the error-amplifier block, because
+   PG sits above its light-load value while the droop detector is held off. A shorter hold let
+   the droop detector fire again and gave a second peak of 121 to 138 mV, so the pull-up mirror is
+   x20 as a compromise. No row judges the dip.
+
+Droop detector held off by 12.5%
+   A few percent of mismatch between MPDDO and MNS turned MD on, and MPD then sank twenty times the
+   excess from PG, moving the amplifier's offset by about 13 mV at 0.1 mA. Raising the margin
+   alone cost speed: undershoot went to 96 to 169 mV, because at a low standing current MCG needs a
+   large VGS step, and the 10u/2u mirror was slow. Fix: 2 uA standing current, a 5u/1u x4 mirror,
+   CF 8 pF and a 13 uA sink, a margin of 62.5%. ea_load_offset reads 0.83 mV worst over 30 seeds.
+
+The amplifier could not override the diode gate clamp
+   Cause: the diode was a 1:800 mirror of the pass device, so it took 12.5 uA at 10 mA, and for any
+   mirror clamp the limit over full load equals the amplifier's full sink over its sink at 12 mV of
+   error. Fix: the clamp senses the pass current through a one-finger copy into an rppd returned
+   to CLMPB, and its diode feeds PG only above the limit (38 to 59 mA at VOUT = 0 V, against 68 to
+   147 mA with no clamp). With the clamp engaged VOUT moves 0.07 to 0.52 mV at 10 mA
+   (clamp_engaged). gate_clamp has no ground pin, so the sense resistor returns through CLMPB,
+   and a second switch blocks the path to PG once the clamp is released.
+
+Clamp diode's well on its own node
+   Symptom: VOUT 70 mV high at 0.1 mA with the clamp engaged at fast_hot, and startup at fast_hot
+   took 30.9 us. Cause: PG's p+ at 1.60 V forward-biased into the diode's well at 0.96 V. Fix: the
+   well is on VIN.
 
 Simulation and benches
 ----------------------
@@ -105,9 +142,9 @@ Timestep collapse at the first sequencer edges in trim
    Symptom: in CI, several trim sessions collapsed 30 ns after reset (the first HOLD edge), and a
    transient repeated in the same session then ran with the sequencer stuck: VH stayed at 0.07 V and
    the trim read up to 620 mV off. Cause: d_cosim does not recover from an aborted transient within
-   its session. Fix: the whole-circuit benches decouple the VDDL bench supply with 100 pF, and trim
-   repeats a collapsed procedure in a new ngspice session with a 2 ns maximum step (same seed, so
-   the same mismatch draw) and prints retried_with_2ns_step = 1.
+   its session. Fix: the whole-circuit benches decouple the VDDL bench supply with 100 pF, and for a while
+   trim repeated a collapsed procedure in a new session with a 2 ns maximum step. The cause was
+   found later (Timestep collapse at the first sequencer edge, below), and the repeat is gone.
 
 d_cosim keeps its state across reset
    Symptom: shift_gap's rail-ramp check read the sequencer released although RST_N was held low for
@@ -123,6 +160,34 @@ Drift measured to only six digits
 A measure cannot use another measure's result in a netlist .meas
    The window edges of regulate and load_step are measured first, so all measures sit in the
    control block.
+
+Timestep collapse at the first sequencer edge
+   Symptom: regulate at fast_hot with VIN 1.62 V stopped at 3.01 us with 'timestep too small' at
+   the internal source node of the RO dummy (xsample.xd1r), and trim repeated 10 of its 18 runs
+   with a 2 ns step. Cause: the step that crossed the clock edge at 3.01 us also took the
+   sequencer's first output change, whose 500 ps bridge edge drove the kit's buffers and the level
+   shifters so hard that ngspice rejected the step and backed up to 3.0086 us, behind the edge that
+   d_cosim had already taken (the log says "XSPICE time is behind vtime"). d_cosim cannot step back,
+   so its outputs and the analog time no longer agreed. Fix: the DAC bridges of ldo_logic ramp in
+   2 ns. The buffers still make the real edges at the shifter inputs. The same deck then runs to
+   its end, and trim no longer repeats a procedure: a collapse fails the run. The message itself
+   still appears a few times a run, where no output changes; the sequencer's windows stay exactly
+   ten periods (25.600 us) apart.
+
+Settling term that only took three values
+   ngspice's meas keeps seven significant digits, so VH itself is known to 1 uV and the drift of a
+   window came out as 0 or 1 uV. Fix: the whole-circuit benches form VH - VSCALE in uV before meas,
+   read it in the middle of the hold, and take the measuring window's drift over ten periods.
+   regulate at tt gave the same settled offset at reltol 1e-4 and 1e-5 (0.703 and 0.699 mV).
+
+Block bench 1.2 mV away from the whole circuit
+   Symptom: the whole circuit settled with VH 0.70 mV above VSCALE at tt, while hold_offset read
+   -0.52 mV. Cause: hold_offset drove the gates with ideal 1 ns pulses, SMP and SMPB at once. In
+   the macro SMP comes one inverter after SMPB from the level shifter, with the shifter's own
+   edges, which changes the dummies' share of the channel charge by about 0.08 fC a cycle. Fix:
+   hold_offset drives each path through the kit's buffers and the level shifters, from pulses shaped
+   like the bridges' outputs, and biases each clamp from its own ldo_bias. It then read +0.66 mV at
+   tt, 0.04 mV from the whole circuit.
 
 Other tool behaviour met
    vlnggen names its library after a source ending in .v, so the Makefile links ldo_seq.sv as
