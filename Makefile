@@ -34,7 +34,21 @@ build/logic/ldo_seq.so: rtl/ldo_seq.sv
 	cd $(@D) && ngspice -b -q vlnggen ldo_seq.v >vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat $(@D)/vlnggen.log; echo "vlnggen left no $@"; exit 1; }
 
-# drawn core: one Magic script a cell, run in build/layout, writes CELL.gds there
+# drawn core: one Magic script a cell, run in build/layout, writes CELL.gds there.
+# Magic writes poly resistors without EXTBlock (111/0), and rhigh without nSD (7/0), so both are
+# copied from the resistor's pSD (14/0), as the kit's own cells draw them.
+PYTHON_EXE ?= python3
+export define RESISTOR_LAYERS
+import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+psd = layout.layer(14, 0)
+for cell in layout.each_cell():
+    kind = cell.name.split("_")[0]
+    for layer in {"rhigh": [(111, 0), (7, 0)], "rppd": [(111, 0)]}.get(kind, []):
+        cell.shapes(layout.layer(*layer)).insert(cell.shapes(psd))
+layout.write(sys.argv[1])
+endef
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
@@ -43,6 +57,7 @@ build/layout/%.gds: layout/%.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1 \
 	    || { cat $*.log; exit 1; }
 	@test -s $@ || { cat $(@D)/$*.log; echo "magic left no $@"; exit 1; }
+	$(PYTHON_EXE) -c "$$RESISTOR_LAYERS" $@
 
 test:
 	tclsh tests/all.tcl
