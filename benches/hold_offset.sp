@@ -1,15 +1,15 @@
 sample_core with clamp_amp, settled hold offset from +-10 mV starts
 
-* rdiv is the divider output resistance at code 16 (96.7k at tt)
-.param vscale0=1.2 rdiv=97k period=2.56u tstart=1u
+.param vscale0=1.2 period=2.56u tstart=1u
 * The drift per pulse is a few uV: reltol=1e-4 moves the settled offset by 0.1 mV,
 * from 1e-5 down it holds to 0.01 mV.
 .options reltol=1e-6 vntol=1e-9 method=gear
 
-* one filter path: divider source, core, clamp with a forced input offset
-.subckt filter_path vh vscale smp smpb holdb bypb ibcl vin vss vos=0
-vsrc src vss {vscale0}
-rsrc src vscale {rdiv}
+* one filter path: reference, trim divider at code 16, core, clamp with a forced input offset
+.subckt filter_path vh vscale smp smpb holdb bypb ibcl trim0 trim1 trim2 trim3 trim4 vddl vin vss vos=0
+vref_src ref_src vss {vref}
+rref ref_src vref 100
+xdivider vref vscale vddl vin vss trim0 trim1 trim2 trim3 trim4 trim_divider
 xcore vscale vh clo smp smpb holdb vss bypb vin vss sample_core
 vos vhc vh {vos}
 xclamp vhc clo ibcl vin vss clamp_amp
@@ -18,6 +18,17 @@ xclamp vhc clo ibcl vin vss clamp_amp
 * supplies
 vvin vin 0 {vdd}
 vvss vss 0 0
+vvddl vddl_src vss {vddl}
+rvddl vddl_src vddl 2
+
+* code 16 at VDDL levels
+vtrim_low trim_low vss 0
+vtrim_high trim_high vss {vddl}
+rtrim0 trim_low trim0 1k
+rtrim1 trim_low trim1 1k
+rtrim2 trim_low trim2 1k
+rtrim3 trim_low trim3 1k
+rtrim4 trim_high trim4 1k
 
 * clamp bias: 1 uA mirrored by PMOS into each IBCL
 iref mref vss 1u
@@ -40,12 +51,12 @@ rgholdb gholdb holdb 1k
 vbypb bypb vss {vdd}
 
 * pairs started 10 mV above and below VSCALE, clamp offset 0, -6 mV, +6 mV
-xp0 vhp0 vsp0 smp smpb holdb bypb ib1 vin vss filter_path vos=0
-xn0 vhn0 vsn0 smp smpb holdb bypb ib2 vin vss filter_path vos=0
-xpm vhpm vspm smp smpb holdb bypb ib3 vin vss filter_path vos=-6m
-xnm vhnm vsnm smp smpb holdb bypb ib4 vin vss filter_path vos=-6m
-xpp vhpp vspp smp smpb holdb bypb ib5 vin vss filter_path vos=6m
-xnp vhnp vsnp smp smpb holdb bypb ib6 vin vss filter_path vos=6m
+xp0 vhp0 vsp0 smp smpb holdb bypb ib1 trim0 trim1 trim2 trim3 trim4 vddl vin vss filter_path vos=0
+xn0 vhn0 vsn0 smp smpb holdb bypb ib2 trim0 trim1 trim2 trim3 trim4 vddl vin vss filter_path vos=0
+xpm vhpm vspm smp smpb holdb bypb ib3 trim0 trim1 trim2 trim3 trim4 vddl vin vss filter_path vos=-6m
+xnm vhnm vsnm smp smpb holdb bypb ib4 trim0 trim1 trim2 trim3 trim4 vddl vin vss filter_path vos=-6m
+xpp vhpp vspp smp smpb holdb bypb ib5 trim0 trim1 trim2 trim3 trim4 vddl vin vss filter_path vos=6m
+xnp vhnp vsnp smp smpb holdb bypb ib6 trim0 trim1 trim2 trim3 trim4 vddl vin vss filter_path vos=6m
 .ic v(vhp0)={vscale0+10m} v(vhn0)={vscale0-10m} v(vhpm)={vscale0+10m} v(vhnm)={vscale0-10m}
 + v(vhpp)={vscale0+10m} v(vhnp)={vscale0-10m}
 
@@ -75,7 +86,32 @@ let settled_offset_p6_mv = offset_p
 * net charge a cycle and the M capacitance that carries the clamp offset, C_hold 60 pF
 let q_net_fc = 1e-3*settled_offset_mv*alpha*60e-12*1e15
 let c_m_ff = 1e-3*(offset_p - offset_m)/12e-3*alpha*60e-12*1e15
-print alpha alpha_m alpha_p
-print settled_offset_mv settled_offset_m6_mv settled_offset_p6_mv q_net_fc c_m_ff
+
+* A dead divider, clamp or switch still gives numbers, so figures are printed only when every
+* VSCALE sits near its 1.2 V and alpha is within a factor of about 4 of its design value.
+let dead = 0
+foreach node vsp0 vsn0 vspm vsnm vspp vsnp
+  meas tran vscale_end find v($node) at=$&tlast
+  if abs(vscale_end - 1.2) gt 30m
+    let dead = dead + 1
+    echo "dead operating point: $node = $&vscale_end V"
+  end
+end
+foreach rate alpha alpha_m alpha_p
+  if $rate lt 3e-4
+    let dead = dead + 1
+    echo "dead operating point: $rate = $&$rate"
+  end
+  if $rate gt 4e-3
+    let dead = dead + 1
+    echo "dead operating point: $rate = $&$rate"
+  end
+end
+if dead eq 0
+  print alpha alpha_m alpha_p
+  print settled_offset_mv settled_offset_m6_mv settled_offset_p6_mv q_net_fc c_m_ff
+else
+  echo "hold_offset: no figures"
+end
 .endc
 .end
