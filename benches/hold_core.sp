@@ -1,0 +1,91 @@
+sample_core alone with its divider and clamp, settled hold offset from a +-10 mV pair
+
+.param vscale0=1.2 period=2.56u tstart=1u
+* The drift per pulse is a few uV, so the settled offset needs reltol=1e-6 (see hold_offset).
+.options reltol=1e-6 vntol=1e-9 method=gear
+
+* one filter path: reference, trim divider at code 16, core, clamp
+.subckt filter_path vh vscale smp smpb holdb bypb ibcl trim0 trim1 trim2 trim3 trim4 vddl vin vss
+vref_src ref_src vss {vref}
+rref ref_src vref 100
+xdivider vref vscale vddl vin vss trim0 trim1 trim2 trim3 trim4 trim_divider
+xcore vscale vh clo smp smpb holdb vss bypb vin vss sample_core
+xclamp vh clo ibcl vin vss clamp_amp
+.ends
+
+* supplies
+vvin vin 0 {vdd}
+vvss vss 0 0
+vvddl vddl_src vss {vddl}
+rvddl vddl_src vddl 2
+
+* code 16 at VDDL levels
+vtrim_low trim_low vss 0
+vtrim_high trim_high vss {vddl}
+rtrim0 trim_low trim0 1k
+rtrim1 trim_low trim1 1k
+rtrim2 trim_low trim2 1k
+rtrim3 trim_low trim3 1k
+rtrim4 trim_high trim4 1k
+
+* clamp bias: 1 uA mirrored by PMOS into each IBCL
+iref mref vss 1u
+xmpr mref mref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
+xmb1 ib1 mref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
+xmb2 ib2 mref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
+
+* gates at rail levels, 1 ns edges through 1 kohm
+* SMPB low 20 ns; HOLDB high from 20 ns before to 20 ns after
+vgsmpb gsmpb vss pulse({vdd} 0 {tstart-0.5n} 1n 1n 19n {period})
+vgsmp gsmp vss pulse(0 {vdd} {tstart-0.5n} 1n 1n 19n {period})
+vgholdb gholdb vss pulse(0 {vdd} {tstart-20.5n} 1n 1n 59n {period})
+rgsmpb gsmpb smpb 1k
+rgsmp gsmp smp 1k
+rgholdb gholdb holdb 1k
+vbypb bypb vss {vdd}
+
+* a pair started 10 mV above and below VSCALE
+xp vhp vsp smp smpb holdb bypb ib1 trim0 trim1 trim2 trim3 trim4 vddl vin vss filter_path
+xn vhn vsn smp smpb holdb bypb ib2 trim0 trim1 trim2 trim3 trim4 vddl vin vss filter_path
+.ic v(vhp)={vscale0+10m} v(vhn)={vscale0-10m}
+
+.control
+save vhp vhn vsp vsn
+tran 0.2n 52.2u 0 2n
+let tlast = 1u + 20*2.56u - 100n
+let tprev = tlast - 2.56u
+
+* meas keeps about six digits, so VH is measured in uV from its own VSCALE
+let up = 1e6*(v(vhp) - v(vsp))
+let un = 1e6*(v(vhn) - v(vsn))
+meas tran up1 find up at=$&tprev
+meas tran up2 find up at=$&tlast
+meas tran un1 find un at=$&tprev
+meas tran un2 find un at=$&tlast
+let dp = up2 - up1
+let dn = un2 - un1
+let alpha = (dn - dp)/((up1 + up2)/2 - (un1 + un2)/2)
+let settled_offset_mv = 1e-3*((up1 + up2)/2 + dp/alpha)
+
+* figures only from a live operating point: VSCALE near 1.2 V, alpha near its design value
+let dead = 0
+foreach node vsp vsn
+  meas tran vscale_end find v($node) at=$&tlast
+  if abs(vscale_end - 1.2) gt 30m
+    let dead = dead + 1
+    echo "dead operating point: $node = $&vscale_end V"
+  end
+end
+if alpha lt 3e-4
+  let dead = dead + 1
+end
+if alpha gt 4e-3
+  let dead = dead + 1
+end
+if dead eq 0
+  print alpha settled_offset_mv
+else
+  echo "hold_core: no figures, alpha = $&alpha"
+end
+.endc
+.end
