@@ -25,6 +25,10 @@ vmeter vin vin_clamp 0
 vmbias ibcl_src ibcl 0
 xclamp vh clo ibcl vin_clamp vss clamp_amp
 
+* sample_core's n-well sits on CLO. Neither the MOS model nor Magic's extraction holds its
+* capacitance to the substrate, about 35 fF at zero bias for the drawn 24 x 5 um well, so it is added here.
+xwell clo vss cparasitic C=40f
+
 .control
 op
 let offset_mv = 1000*(v(clo) - v(vh))
