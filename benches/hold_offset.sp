@@ -37,8 +37,6 @@ xmb1 ib1 mref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
 xmb2 ib2 mref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
 xmb3 ib3 mref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
 xmb4 ib4 mref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
-xmb5 ib5 mref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
-xmb6 ib6 mref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
 
 * gates at rail levels, 1 ns edges through 1 kohm
 * SMPB low 20 ns; HOLDB high from 20 ns before to 20 ns after
@@ -50,68 +48,58 @@ rgsmp gsmp smp 1k
 rgholdb gholdb holdb 1k
 vbypb bypb vss {vdd}
 
-* pairs started 10 mV above and below VSCALE, clamp offset 0, -6 mV, +6 mV
+* A pair started 10 mV above and below VSCALE gives alpha. Alpha does not depend on the clamp's
+* offset, so each forced offset (-6 mV, +6 mV) needs one path, started on either side.
 xp0 vhp0 vsp0 smp smpb holdb bypb ib1 trim0 trim1 trim2 trim3 trim4 vddl vin vss filter_path vos=0
 xn0 vhn0 vsn0 smp smpb holdb bypb ib2 trim0 trim1 trim2 trim3 trim4 vddl vin vss filter_path vos=0
-xpm vhpm vspm smp smpb holdb bypb ib3 trim0 trim1 trim2 trim3 trim4 vddl vin vss filter_path vos=-6m
-xnm vhnm vsnm smp smpb holdb bypb ib4 trim0 trim1 trim2 trim3 trim4 vddl vin vss filter_path vos=-6m
-xpp vhpp vspp smp smpb holdb bypb ib5 trim0 trim1 trim2 trim3 trim4 vddl vin vss filter_path vos=6m
-xnp vhnp vsnp smp smpb holdb bypb ib6 trim0 trim1 trim2 trim3 trim4 vddl vin vss filter_path vos=6m
-.ic v(vhp0)={vscale0+10m} v(vhn0)={vscale0-10m} v(vhpm)={vscale0+10m} v(vhnm)={vscale0-10m}
-+ v(vhpp)={vscale0+10m} v(vhnp)={vscale0-10m}
+xm vhm vsm smp smpb holdb bypb ib3 trim0 trim1 trim2 trim3 trim4 vddl vin vss filter_path vos=-6m
+xp vhp vsp smp smpb holdb bypb ib4 trim0 trim1 trim2 trim3 trim4 vddl vin vss filter_path vos=6m
+.ic v(vhp0)={vscale0+10m} v(vhn0)={vscale0-10m} v(vhm)={vscale0+10m} v(vhp)={vscale0-10m}
 
 .control
-save vhp0 vhn0 vhpm vhnm vhpp vhnp vsp0 vsn0 vspm vsnm vspp vsnp smpb
+save vhp0 vhn0 vhm vhp vsp0 vsn0 vsm vsp
 tran 0.2n 52.2u 0 2n
 let tlast = 1u + 20*2.56u - 100n
 let tprev = tlast - 2.56u
+
 * drift over the last pulse, at the middle of its step
 * meas keeps about six digits, so VH is measured in uV from its own VSCALE
-foreach pair 0 m p
-  let up = 1e6*(v(vhp$pair) - v(vsp$pair))
-  let un = 1e6*(v(vhn$pair) - v(vsn$pair))
-  meas tran up1 find up at=$&tprev
-  meas tran up2 find up at=$&tlast
-  meas tran un1 find un at=$&tprev
-  meas tran un2 find un at=$&tlast
-  let dp = up2 - up1
-  let dn = un2 - un1
-  let alpha_$pair = (dn - dp)/((up1 + up2)/2 - (un1 + un2)/2)
-  let offset_$pair = 1e-3*((up1 + up2)/2 + dp/alpha_$pair)
+foreach path p0 n0 m p
+  let gap = 1e6*(v(vh$path) - v(vs$path))
+  meas tran gap1 find gap at=$&tprev
+  meas tran gap2 find gap at=$&tlast
+  let mid_$path = (gap1 + gap2)/2
+  let drift_$path = gap2 - gap1
 end
-let alpha = alpha_0
-let settled_offset_mv = offset_0
-let settled_offset_m6_mv = offset_m
-let settled_offset_p6_mv = offset_p
+let alpha = (drift_n0 - drift_p0)/(mid_p0 - mid_n0)
+let settled_offset_mv = 1e-3*(mid_p0 + drift_p0/alpha)
+let settled_offset_m6_mv = 1e-3*(mid_m + drift_m/alpha)
+let settled_offset_p6_mv = 1e-3*(mid_p + drift_p/alpha)
+
 * net charge a cycle and the M capacitance that carries the clamp offset, C_hold 60 pF
 let q_net_fc = 1e-3*settled_offset_mv*alpha*60e-12*1e15
-let c_m_ff = 1e-3*(offset_p - offset_m)/12e-3*alpha*60e-12*1e15
+let c_m_ff = 1e-3*(settled_offset_p6_mv - settled_offset_m6_mv)/12e-3*alpha*60e-12*1e15
 
 * A dead divider, clamp or switch still gives numbers, so figures are printed only when every
 * VSCALE sits near its 1.2 V and alpha is within a factor of about 4 of its design value.
 let dead = 0
-foreach node vsp0 vsn0 vspm vsnm vspp vsnp
+foreach node vsp0 vsn0 vsm vsp
   meas tran vscale_end find v($node) at=$&tlast
   if abs(vscale_end - 1.2) gt 30m
     let dead = dead + 1
     echo "dead operating point: $node = $&vscale_end V"
   end
 end
-foreach rate alpha alpha_m alpha_p
-  if $rate lt 3e-4
-    let dead = dead + 1
-    echo "dead operating point: $rate = $&$rate"
-  end
-  if $rate gt 4e-3
-    let dead = dead + 1
-    echo "dead operating point: $rate = $&$rate"
-  end
+if alpha lt 3e-4
+  let dead = dead + 1
+end
+if alpha gt 4e-3
+  let dead = dead + 1
 end
 if dead eq 0
-  print alpha alpha_m alpha_p
-  print settled_offset_mv settled_offset_m6_mv settled_offset_p6_mv q_net_fc c_m_ff
+  print alpha settled_offset_mv settled_offset_m6_mv settled_offset_p6_mv q_net_fc c_m_ff
 else
-  echo "hold_offset: no figures"
+  echo "hold_offset: no figures, alpha = $&alpha"
 end
 .endc
 .end

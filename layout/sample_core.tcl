@@ -42,19 +42,18 @@ proc pin {name layer x1 y1 x2 y2} {
 array set bus {RO -5.0 M -6.2 VSCALE -7.4 CLO -8.6 VH -9.8
                SMP 5.0 SMPB 6.2 HOLDB 7.4 BYPB 8.6 BYP 9.8}
 
-# switch row, 3 um pitch. Under 0.6 um the generator's gate contact sits 0.17 um from the
+# switch row, 3 um pitch. Below 0.6 um the generator's gate contact sits 0.17 um from the
 # source and drain Metal1, so those gates get their own contact 0.6 um above the channel.
 set row {
     D1R  0 0.3  RO RO SMP
     S1   3 0.6  RO M SMPB
     D1M  6 0.3  M M SMP
     S2   9 0.6  M VH SMPB
-    D2M 12 0.15 M M SMP
     S3  15 0.3  M CLO HOLDB
     SB  18 1.0  VH VSCALE BYPB
 }
 foreach {name x w left right gate} $row {
-    set pitch [expr {$w < 0.16 ? 0.445 : 0.415}]
+    set pitch 0.415
     if {$w > 0.5} {
         place $name $x 0 0 sg13_hv_pmos w $w l 0.45 nf 1 guard 0 botc 0
         set y -0.095

@@ -29,7 +29,7 @@ C {lab_pin.sym} 580 -600 0 0 {name=l7 lab=SMPB}
 C {lab_pin.sym} 620 -570 0 1 {name=l8 lab=VH}
 C {lab_pin.sym} 620 -630 0 1 {name=l9 lab=M}
 C {lab_pin.sym} 620 -600 0 1 {name=l10 lab=CLO}
-T {dummies on SMP return the charge that S1 and S2 leave on RO and M, D2M trimmed to a quarter for what S3 puts on M} 300 -460 0 0 0.2 0.2 {}
+T {dummies on SMP, 0.3u each, return the charge that S1 and S2 leave on RO and M. With the wells on CLO a width sweep put the M side at 0.3u (0.45u gave +3.9 mV).} 300 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=D1R l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -400 0 0 {name=l11 lab=SMP}
 C {lab_pin.sym} 420 -370 0 1 {name=l12 lab=RO}
@@ -40,11 +40,6 @@ C {lab_pin.sym} 580 -400 0 0 {name=l15 lab=SMP}
 C {lab_pin.sym} 620 -370 0 1 {name=l16 lab=M}
 C {lab_pin.sym} 620 -430 0 1 {name=l17 lab=M}
 C {lab_pin.sym} 620 -400 0 1 {name=l18 lab=CLO}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=D2M l=0.45u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 -400 0 0 {name=l19 lab=SMP}
-C {lab_pin.sym} 820 -370 0 1 {name=l20 lab=M}
-C {lab_pin.sym} 820 -430 0 1 {name=l21 lab=M}
-C {lab_pin.sym} 820 -400 0 1 {name=l22 lab=CLO}
 T {Every PMOS well sits on CLO. The model has no well-to-substrate capacitance, and a drawn well on M would pump the clamp offset onto VH each pulse (0.18 mV per fF at slow_cold).} 800 -700 0 0 0.2 0.2 {}
 T {CLO equals M in hold through S3 and follows VH during the pulse, so the p+ junctions on M, RO and VH see only the clamp offset.} 800 -680 0 0 0.2 0.2 {}
 T {SBN's n+ drain on VH faces the grounded substrate, reversed by about 1.2 V: its leakage is the one biased junction on VH (hold_offset at fast_hot).} 800 -660 0 0 0.2 0.2 {}
