@@ -42,7 +42,7 @@ C {lab_pin.sym} 620 -430 0 1 {name=l17 lab=M}
 C {lab_pin.sym} 620 -400 0 1 {name=l18 lab=CLO}
 T {Every PMOS well sits on CLO. The model has no well-to-substrate capacitance, and a drawn well on M would pump the clamp offset onto VH each pulse (0.18 mV per fF at slow_cold).} 800 -700 0 0 0.2 0.2 {}
 T {CLO equals M in hold through S3 and follows VH during the pulse, so the p+ junctions on M, RO and VH see only the clamp offset.} 800 -680 0 0 0.2 0.2 {}
-T {SBN's n+ drain on VH faces the grounded substrate, reversed by about 1.2 V: its leakage is the one biased junction on VH (hold_offset at fast_hot).} 800 -660 0 0 0.2 0.2 {}
+T {SBN's n+ drain on VH faces the grounded substrate, reversed by about 1.2 V. It is the one biased junction on VH and leaks about 9 fA at fast_hot, 0.2 uV of settled offset.} 800 -660 0 0 0.2 0.2 {}
 T {S3 minimum 0.3u, its turn-off charge on M ends on C_hold} 300 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=S3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -200 0 0 {name=l23 lab=HOLDB}
