@@ -25,10 +25,10 @@ proc drop {x y bus {width 0.2}} {
     rect via2 [expr {$x - 0.2}] [expr {$bus - 0.2}] [expr {$x + 0.2}] [expr {$bus + 0.2}]
 }
 
-proc stack {x y size vias} {
+proc stack {x y size layers} {
     set half [expr {$size / 2.0}]
-    foreach via $vias {
-        rect $via [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    foreach layer $layers {
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
 }
 
@@ -52,8 +52,8 @@ set row {
     S3  15 0.3  M CLO HOLDB
     SB  18 1.0  VH VSCALE BYPB
 }
+set contact 0.415
 foreach {name x w left right gate} $row {
-    set pitch 0.415
     if {$w > 0.5} {
         place $name $x 0 0 sg13_hv_pmos w $w l 0.45 nf 1 guard 0 botc 0
         set y -0.095
@@ -66,7 +66,7 @@ foreach {name x w left right gate} $row {
         rect via1 [expr {$x - 0.15}] 0.45 [expr {$x + 0.15}] 0.75
         drop $x 0.6 $bus($gate) 0.3
     }
-    foreach side [list [expr {$x - $pitch}] [expr {$x + $pitch}]] net [list $left $right] {
+    foreach side [list [expr {$x - $contact}] [expr {$x + $contact}]] net [list $left $right] {
         rect m1 [expr {$side - 0.1}] [expr {$y - 0.6}] [expr {$side + 0.1}] $y
         drop $side $y $bus($net)
     }
