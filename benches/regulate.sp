@@ -48,7 +48,9 @@ Xtop vin 0 vout vref vddl clk rst_n trim0 trim1 trim2 trim3 trim4 ldo_top
 .save v(vout) i(vrail) v(xtop.xanalog.smp_hb) v(xtop.xanalog.vh) v(xtop.xanalog.vscale)
 
 .control
-tran 2n 62.5u 0 10n uic
+* With the extracted core at fast_hot a 10 ns maximum step let the timestep collapse at a sequencer
+* edge (23.5 us), while 5 ns and 2 ns both ran through.
+tran 2n 62.5u 0 5n uic
 
 * windows start and end on the end of a sampling pulse at S2's gate
 meas tran t_light_0 when v(xtop.xanalog.smp_hb)=0.8 rise=1 td=36u
