@@ -78,10 +78,10 @@ proc regulate_parts {} {
             lappend body $line
         }
     }
-    if {![regexp {^tran .* 10n uic$} [lindex $control_lines 0]]} {
-        fail "benches/regulate.sp's control block does not start with its transient at a 10 ns maximum step"
+    if {![regexp {^tran \S+ \S+ \S+ (\S+) uic$} [lindex $control_lines 0] -> step]} {
+        fail "benches/regulate.sp's control block does not start with its transient and a maximum step"
     }
-    return [list $body $control_lines]
+    return [list $body $control_lines $step]
 }
 
 proc ngspice_command {channel command} {
@@ -106,7 +106,7 @@ proc simulate {channel what temperature maximum_step} {
     set output {}
     foreach line $::control_lines {
         if {[string match "tran *" $line]} {
-            set line [regsub { 10n uic$} $line " $maximum_step uic"]
+            set line [regsub { \S+ uic$} $line " $maximum_step uic"]
         }
         append output [ngspice_command $channel $line] \n
     }
@@ -130,7 +130,7 @@ set reference [setting VREF]
 set header [setting HEADER]
 set netlist [setting NETLIST]
 
-lassign [regulate_parts] body control_lines
+lassign [regulate_parts] body control_lines bench_step
 set deck [file join $folder trim.sp]
 set channel [open $deck w]
 puts $channel "* pocketldo trim, written by benches/trim.tcl"
@@ -182,7 +182,7 @@ proc procedure {deck maximum_step} {
     return [list $vout_16 $code $figures]
 }
 
-if {[catch {procedure $deck 10n} result options] && [dict get $options -errorcode] eq "COLLAPSE"} {
+if {[catch {procedure $deck $bench_step} result options] && [dict get $options -errorcode] eq "COLLAPSE"} {
     puts $log "** $result; the procedure is repeated with a 2 ns maximum step"
     puts "retried_with_2ns_step = 1"
     if {[catch {procedure $deck 2n} result options]} {
