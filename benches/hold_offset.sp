@@ -1,81 +1,101 @@
-sample_core with clamp_amp, settled hold offset from +-10 mV starts
+sample_core with clamp_amp, settled hold offset from +-10 mV starts, gates through the real drive
+.include ../spice/ldo_logic.spice
 
-* rdiv is the divider output resistance at code 16 (96.7k at tt)
-.param vscale0=1.2 rdiv=97k period=2.56u tstart=1u
-* The drift per pulse is a few uV: reltol=1e-4 moves the settled offset by 0.1 mV,
-* from 1e-5 down it holds to 0.01 mV.
-.options reltol=1e-6 vntol=1e-9 method=gear
+.param period=2.56u tstart=1u vh_start=1.2
+* The drift per pulse is a few uV. The settled offset moved 5 uV from reltol 1e-5 to 1e-6.
+.options reltol=1e-5 vntol=1e-9 method=gear
 
-* one filter path: divider source, core, clamp with a forced input offset
-.subckt filter_path vh vscale smp smpb holdb bypb ibcl vin vss vos=0
-vsrc src vss {vscale0}
-rsrc src vscale {rdiv}
-xcore vscale vh clo smp smpb holdb vss bypb vin vss sample_core
+* One filter path as it sits in the macro: the kit's buffers on VDDL and the level shifters on the
+* gates, the clamp biased by its own ldo_bias, and the wiring of ldo_analog. vos is an offset forced
+* at the clamp's input.
+.subckt filter_path vh vscale smp hold vin vddl vss vos=0
+xbuf_smp smp_l smp vddl vss sg13g2_buf_2
+xbuf_hold hold_l hold vddl vss sg13g2_buf_2
+xshift_smp vddl vin vss smp_l smp_h smp_hb level_shift
+xshift_hold vddl vin vss hold_l hold_h hold_hb level_shift
+xcore vscale vh clo smp_h smp_hb hold_hb vss vin vin vss sample_core
+xbias vin vss ibea ibcl ldo_bias
+xmirror ibea ibea vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1
 vos vhc vh {vos}
 xclamp vhc clo ibcl vin vss clamp_amp
+xwire_vh vh vss cparasitic C=10f
+xwire_clo clo vss cparasitic C=4f
+xwire_smp smp_l vss cparasitic C=6f
+xwire_hold hold_l vss cparasitic C=6f
 .ends
 
-* supplies
-vvin vin 0 {vdd}
-vvss vss 0 0
+* supplies, reference and the divider at code 16, shared by the paths: each path draws a few fC
+* a pulse from the 2 pF on VSCALE inside its core, which the divider refills within 100 ns
+vvin vin_src 0 {vdd}
+rvin vin_src vin 0.5
+vvddl vddl_src 0 {vddl}
+rvddl vddl_src vddl 2
+vvref vref_src 0 {vref}
+rvref vref_src vref 100
+vtrim_low trim_low 0 0
+vtrim_high trim_high 0 {vddl}
+rtrim0 trim_low trim0 1k
+rtrim1 trim_low trim1 1k
+rtrim2 trim_low trim2 1k
+rtrim3 trim_low trim3 1k
+rtrim4 trim_high trim4 1k
+xdivider vref vscale vddl vin 0 trim0 trim1 trim2 trim3 trim4 trim_divider
+xwire_vscale vscale 0 cparasitic C=8f
 
-* clamp bias: 1 uA mirrored by PMOS into each IBCL
-iref mref vss 1u
-xmpr mref mref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
-xmb1 ib1 mref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
-xmb2 ib2 mref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
-xmb3 ib3 mref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
-xmb4 ib4 mref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
-xmb5 ib5 mref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
-xmb6 ib6 mref vin vin sg13_hv_pmos w=2u l=4u ng=1 m=1
+* sequencer outputs as the bridges of ldo_logic give them, 2 ns edges: SMP high for 20 ns at half
+* swing, HOLD low from one clock before SMP rises to one clock after it falls
+vsmp smp 0 pulse(0 {vddl} {tstart} 2n 2n 18n {period})
+vhold hold 0 pulse({vddl} 0 {tstart-20n} 2n 2n 58n {period})
 
-* gates at rail levels, 1 ns edges through 1 kohm
-* SMPB low 20 ns; HOLDB high from 20 ns before to 20 ns after
-vgsmpb gsmpb vss pulse({vdd} 0 {tstart-0.5n} 1n 1n 19n {period})
-vgsmp gsmp vss pulse(0 {vdd} {tstart-0.5n} 1n 1n 19n {period})
-vgholdb gholdb vss pulse(0 {vdd} {tstart-20.5n} 1n 1n 59n {period})
-rgsmpb gsmpb smpb 1k
-rgsmp gsmp smp 1k
-rgholdb gholdb holdb 1k
-vbypb bypb vss {vdd}
-
-* pairs started 10 mV above and below VSCALE, clamp offset 0, -6 mV, +6 mV
-xp0 vhp0 vsp0 smp smpb holdb bypb ib1 vin vss filter_path vos=0
-xn0 vhn0 vsn0 smp smpb holdb bypb ib2 vin vss filter_path vos=0
-xpm vhpm vspm smp smpb holdb bypb ib3 vin vss filter_path vos=-6m
-xnm vhnm vsnm smp smpb holdb bypb ib4 vin vss filter_path vos=-6m
-xpp vhpp vspp smp smpb holdb bypb ib5 vin vss filter_path vos=6m
-xnp vhnp vsnp smp smpb holdb bypb ib6 vin vss filter_path vos=6m
-.ic v(vhp0)={vscale0+10m} v(vhn0)={vscale0-10m} v(vhpm)={vscale0+10m} v(vhnm)={vscale0-10m}
-+ v(vhpp)={vscale0+10m} v(vhnp)={vscale0-10m}
+* A pair started 10 mV above and below VSCALE gives alpha. Alpha does not depend on the clamp's
+* offset, so each forced offset (-6 mV, +6 mV) needs one path, started on either side.
+xp0 vhp0 vscale smp hold vin vddl 0 filter_path vos=0
+xn0 vhn0 vscale smp hold vin vddl 0 filter_path vos=0
+xm vhm vscale smp hold vin vddl 0 filter_path vos=-6m
+xp vhp vscale smp hold vin vddl 0 filter_path vos=6m
+.ic v(vhp0)={vh_start+10m} v(vhn0)={vh_start-10m} v(vhm)={vh_start+10m} v(vhp)={vh_start-10m}
 
 .control
-save vhp0 vhn0 vhpm vhnm vhpp vhnp vsp0 vsn0 vspm vsnm vspp vsnp smpb
+save vhp0 vhn0 vhm vhp vscale
 tran 0.2n 52.2u 0 2n
 let tlast = 1u + 20*2.56u - 100n
 let tprev = tlast - 2.56u
-* drift over the last pulse, at the middle of its step
-* meas keeps about six digits, so VH is measured in uV from its own VSCALE
-foreach pair 0 m p
-  let up = 1e6*(v(vhp$pair) - v(vsp$pair))
-  let un = 1e6*(v(vhn$pair) - v(vsn$pair))
-  meas tran up1 find up at=$&tprev
-  meas tran up2 find up at=$&tlast
-  meas tran un1 find un at=$&tprev
-  meas tran un2 find un at=$&tlast
-  let dp = up2 - up1
-  let dn = un2 - un1
-  let alpha_$pair = (dn - dp)/((up1 + up2)/2 - (un1 + un2)/2)
-  let offset_$pair = 1e-3*((up1 + up2)/2 + dp/alpha_$pair)
+
+* drift over the last period, read in the middle of the hold
+* meas keeps seven digits, so VH is measured in uV from VSCALE
+foreach path p0 n0 m p
+  let gap = 1e6*(v(vh$path) - v(vscale))
+  meas tran gap1 find gap at=$&tprev
+  meas tran gap2 find gap at=$&tlast
+  let mid_$path = (gap1 + gap2)/2
+  let drift_$path = gap2 - gap1
 end
-let alpha = alpha_0
-let settled_offset_mv = offset_0
-let settled_offset_m6_mv = offset_m
-let settled_offset_p6_mv = offset_p
+let alpha = (drift_n0 - drift_p0)/(mid_p0 - mid_n0)
+let settled_offset_mv = 1e-3*(mid_p0 + drift_p0/alpha)
+let settled_offset_m6_mv = 1e-3*(mid_m + drift_m/alpha)
+let settled_offset_p6_mv = 1e-3*(mid_p + drift_p/alpha)
+
 * net charge a cycle and the M capacitance that carries the clamp offset, C_hold 60 pF
 let q_net_fc = 1e-3*settled_offset_mv*alpha*60e-12*1e15
-let c_m_ff = 1e-3*(offset_p - offset_m)/12e-3*alpha*60e-12*1e15
-print alpha alpha_m alpha_p
-print settled_offset_mv settled_offset_m6_mv settled_offset_p6_mv q_net_fc c_m_ff
+let c_m_ff = 1e-3*(settled_offset_p6_mv - settled_offset_m6_mv)/12e-3*alpha*60e-12*1e15
+
+* A dead divider, clamp or switch still gives numbers, so figures are printed only when VSCALE
+* sits near its 1.2 V and alpha is within a factor of about 4 of its design value.
+meas tran vscale_end find v(vscale) at=$&tlast
+let dead = 0
+if abs(vscale_end - 1.2) gt 30m
+  let dead = 1
+end
+if alpha lt 3e-4
+  let dead = 1
+end
+if alpha gt 4e-3
+  let dead = 1
+end
+if dead eq 0
+  print alpha settled_offset_mv settled_offset_m6_mv settled_offset_p6_mv q_net_fc c_m_ff
+else
+  echo "hold_offset: no figures, VSCALE = $&vscale_end V, alpha = $&alpha"
+end
 .endc
 .end
