@@ -71,12 +71,12 @@ signoff: all
 # each block's shortest bench and every whole-circuit bench at the crossings of the ranges
 # that the sign-off corners leave out; a longer run outside CI, recorded in doc/design_notes.rst
 CROSSINGS := ss_cold_high,ff_hot_low,ff_wcs,ss_bcs
-CROSSING_BENCHES := divider hold_offset clamp_loop loop bias_start shift_gap ea_offset clamp_engaged \
+CROSSING_BENCHES := divider hold_offset clamp_loop loop bias_start shift_gap ea_offset clamp_engaged psr noise \
     regulate load_step startup trim
 
 crossings: all
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-	    --samples 0 --out build/crossings 2>&1 | tee build/crossings.log
+	    --samples 0 -j $(shell nproc) --out build/crossings 2>&1 | tee build/crossings.log
 
 clean:
 	rm -rf build spec

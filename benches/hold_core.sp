@@ -1,14 +1,14 @@
-sample_core alone with its divider and clamp, settled hold offset from a +-10 mV pair
+sample_core with its clamp, settled hold offset from a +-10 mV pair
 
 .param vscale0=1.2 period=2.56u tstart=1u
 * The drift per pulse is a few uV, so the settled offset needs reltol=1e-6 (see hold_offset).
 .options reltol=1e-6 vntol=1e-9 method=gear
 
-* one filter path: reference, trim divider at code 16, core, clamp
-.subckt filter_path vh vscale smp smpb holdb bypb ibcl trim0 trim1 trim2 trim3 trim4 vddl vin vss
-vref_src ref_src vss {vref}
-rref ref_src vref 100
-xdivider vref vscale vddl vin vss trim0 trim1 trim2 trim3 trim4 trim_divider
+* one filter path: VSCALE through 10 kohm of rppd, the divider's output resistance at code 16,
+* then the core and its clamp
+.subckt filter_path vh vscale smp smpb holdb bypb ibcl vin vss
+vsource source vss {vscale0}
+xsource source vscale vss rppd w=1u l=38.5u m=1 b=0
 xcore vscale vh clo smp smpb holdb vss bypb vin vss sample_core
 xclamp vh clo ibcl vin vss clamp_amp
 .ends
@@ -16,17 +16,6 @@ xclamp vh clo ibcl vin vss clamp_amp
 * supplies
 vvin vin 0 {vdd}
 vvss vss 0 0
-vvddl vddl_src vss {vddl}
-rvddl vddl_src vddl 2
-
-* code 16 at VDDL levels
-vtrim_low trim_low vss 0
-vtrim_high trim_high vss {vddl}
-rtrim0 trim_low trim0 1k
-rtrim1 trim_low trim1 1k
-rtrim2 trim_low trim2 1k
-rtrim3 trim_low trim3 1k
-rtrim4 trim_high trim4 1k
 
 * clamp bias: 1 uA mirrored by PMOS into each IBCL
 iref mref vss 1u
@@ -45,8 +34,8 @@ rgholdb gholdb holdb 1k
 vbypb bypb vss {vdd}
 
 * a pair started 10 mV above and below VSCALE
-xp vhp vsp smp smpb holdb bypb ib1 trim0 trim1 trim2 trim3 trim4 vddl vin vss filter_path
-xn vhn vsn smp smpb holdb bypb ib2 trim0 trim1 trim2 trim3 trim4 vddl vin vss filter_path
+xp vhp vsp smp smpb holdb bypb ib1 vin vss filter_path
+xn vhn vsn smp smpb holdb bypb ib2 vin vss filter_path
 .ic v(vhp)={vscale0+10m} v(vhn)={vscale0-10m}
 
 .control
