@@ -100,6 +100,36 @@ Clamp diode's well on its own node
    took 30.9 us. Cause: PG's p+ at 1.60 V forward-biased into the diode's well at 0.96 V. Fix: the
    well is on VIN.
 
+Layout
+------
+
+Hold offset of +3.9 mV when the wells moved to CLO
+   Symptom: hold_offset read +3.94 mV on the schematic and +2.22 mV extracted, against 1.65 mV.
+   Cause: the switches' gate-to-bulk charge now lands on CLO instead of M, which undid the dummies'
+   balance. Fix: a sweep of the dummy on M (0.45u +3.94 mV, 0.30u +0.11 mV, 0.15u -2.74 mV on the
+   schematic). D2M is gone and D1M stays at 0.3u.
+
+KLayout DRC on the first sample_core
+   NW.e1 needed a wider n-well around the tap ring, TGO.f a thick-oxide mask over the rings and
+   SBN, M1.b a hand-drawn gate contact 0.6 um above the channel (the generator puts it 0.17 um from
+   the source and drain Metal1 at w <= 0.3 um), M1.d Metal1 strips under source and drain, MIM.e
+   and TM1.b a TopMetal1 bar 1.64 um above the plates, and TV1.d a TopVia1 smaller than its pad.
+
+Stale Magic views
+   A .mag left by an earlier build was loaded again and broke the GDS write. The scripts delete
+   their cells first and save no .mag.
+
+LVS and DRC on the first clamp_amp
+   The PMOS row's X drain track stopped short, so one MP1 finger's drain sat alone on a small
+   Metal2 pad (LVS: three PMOS against two, M2.d). The track now runs the whole row. A 0.4 um
+   Metal2 pad under the IBCL via sat 0.20 um from the VSS track (M2.b); the pads are 0.3 um.
+
+Whole circuit with the extracted core at fast_hot
+   With the 500 ps bridge edges, regulate at fast_hot stopped at 23.5 us in the HOLD shifter once
+   the extracted core was in. Removing any one class of coupling capacitance did not cure it, only
+   thinning them all. With the 2 ns bridge edges (see below) it runs to its end at the 10 ns
+   maximum step.
+
 Simulation and benches
 ----------------------
 
@@ -187,7 +217,9 @@ Block bench 1.2 mV away from the whole circuit
    edges, which changes the dummies' share of the channel charge by about 0.08 fC a cycle. Fix:
    hold_offset drives each path through the kit's buffers and the level shifters, from pulses shaped
    like the bridges' outputs, and biases each clamp from its own ldo_bias. It then read +0.66 mV at
-   tt, 0.04 mV from the whole circuit.
+   tt, 0.04 mV from the whole circuit. This was with the wells on M; after they moved to CLO the
+   two gate drives differ by only 0.05 mV, and the drawn core reads -0.46 mV in hold_offset
+   against -0.38 mV in regulate at tt.
 
 Other tool behaviour met
    vlnggen names its library after a source ending in .v, so the Makefile links ldo_seq.sv as
@@ -195,7 +227,10 @@ Other tool behaviour met
    holds one ldo_logic. Icarus 13's $isunknown on a concatenation reported known values as
    unknown, so the logic benches use a reduction XOR compared with 1'bx. A ``>`` in a control line
    is a redirection (use ``gt``). Two ``signoff sim`` runs of one bench share a folder, so parallel
-   runs take ``--out``.
+   runs take ``--out``. In a control block, ``{param}`` is not expanded in ``tran`` or
+   ``alter``, and vectors of an earlier analysis need their plot's prefix (``op1.``, ``tran1.``).
+   With an ideal 10 mA sink, one mismatch seed of ea_offset found an operating point with VOUT at
+   -7 V, so that bench loads VOUT with resistors.
 
 Schematics of error_amp, pass_device, gate_clamp and ldo_bias
    These four were converted once from hand-written netlists and connect every pin through a net

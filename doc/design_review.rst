@@ -129,3 +129,95 @@ Second reading
        after the bypass releases. Both rules are in the README's port table and in benches/trim.tcl's
        procedure, which restarts each run from reset.
      - ``trim`` (the procedure); the rule itself is a datasheet item.
+
+Review of the first circuit
+---------------------------
+
+The landed whole circuit was read again at its corners, netlists and CI run logs, with a few cases
+simulated. Cases T1 to T10 were mended in the circuit or the benches; T11 goes with the trim
+procedure. Figures are from ``signoff sim`` on the extracted sample_core and clamp_amp unless
+marked schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - meas keeps seven digits, so the hold-node drifts were 0 or 1 uV and the settling term took
+       only 0, 0.45 or 0.9 mV. No function or trim figure held the settled hold offset.
+     - high
+     - regulate and trim form VH - VSCALE in uV, read it in the middle of the hold, and take the
+       light window's drift over ten periods. They print ``hold_offset_mv``. hold_offset now drives
+       its gates like the macro does (see the design notes), and the two agree: -0.384 mV in
+       regulate against -0.457 mV in hold_offset at tt. VOUT is read for trimming no earlier than
+       17 ms after the bypass releases (five tau_eff at slow_cold, alpha 7.8e-4 a period).
+     - ``regulate``, ``trim`` and ``hold_offset`` at every corner; the measurement's tests in
+       tests/test_measure.tcl.
+   * - T2
+     - Overshoot of 190 to 204 mV on the 10 to 0.1 mA release.
+     - high
+     - A capacitor-coupled rise detector pulls PG toward VIN while VOUT rises, and the two
+       detectors hold each other off for about 1 us. Row ``overshoot`` at most 120 mV.
+     - ``load_step`` at every corner (80 to 104 mV on the schematic core).
+   * - T3
+     - The droop detector was held off by 12.5% of its current, so a few percent of mismatch moved
+       the amplifier's offset by about 13 mV at 0.1 mA.
+     - high
+     - 62.5% margin for the droop detector and 60% for the rise detector, on larger devices. Row
+       ``ea_load_offset`` at most 2 mV over 30 seeds.
+     - ``ea_offset`` with 30 seeds at tt (0.83 mV worst).
+   * - T4
+     - With RST_N pulsed low at 10 mA, VOUT sat 144 mV low until the clamp released.
+     - medium
+     - The gate clamp senses the pass current and feeds PG through its diode only above the limit.
+       Row ``clamp_engaged`` at most 12 mV; ``ilimit_ma`` is printed beside it.
+     - ``clamp_engaged`` at every corner (0.07 to 0.52 mV, limit 38 to 59 mA with VOUT at 0 V).
+   * - T5
+     - regulate at fast_hot with VIN 1.62 V stopped at the first sequencer edge, and trim repeated
+       10 of 18 runs with a 2 ns step.
+     - medium
+     - The DAC bridges ramp in 2 ns, so the step after a sequencer output change is no longer
+       rejected behind d_cosim's time. trim repeats nothing; a collapse fails the run.
+     - Every whole-circuit bench at every corner in CI and at the four crossings (make crossings).
+   * - T6
+     - startup and load_step passed on a dead output.
+     - medium
+     - startup, load_step, psr and noise print no figure, and loop prints -180 deg, when VOUT is
+       more than 30 mV from 1.200 V at the operating point. startup also needs each case to cross
+       its band.
+     - The five benches.
+   * - T7
+     - A drawn n-well on M would add capacitance the MOS model lacks, pumping the clamp offset
+       onto VH.
+     - medium
+     - The wells of S1, S2, S3, the dummies and the bypass PMOS sit on CLO. C_M fell from 13.6 to
+       6.1 fF. Magic's extraction for this kit holds no well capacitance, which is listed as a
+       tool item; clamp_loop carries the well as 40 fF on CLO.
+     - ``hold_offset`` rows on the extracted core at every corner; ``clamp_loop``.
+   * - T8
+     - hold_offset was fed through the first divider's 97 kohm.
+     - low
+     - The real trim_divider at code 16 feeds every path.
+     - ``hold_offset``.
+   * - T9
+     - The bypass NMOS puts an n+ junction on VH, against a note that none sees bias; a stale
+       7 mV shortfall stayed in the design notes.
+     - low
+     - Note corrected in sample_core; its leakage is 9 fA at ff and 100 C, about 0.2 uV of settled
+       offset. The stale sentence is gone.
+     - ``hold_offset`` at fast_hot.
+   * - T10
+     - benches/core_dev.sp was in no configuration and held a behavioural source.
+     - low
+     - Removed. clamp_engaged and ea_offset cover what it showed.
+     - none needed
+   * - T11
+     - The trim divider's 18 um rppd string takes 0.127 mm2.
+     - medium
+     - Taken up with the trim procedure.
+     - Not covered yet.

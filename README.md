@@ -87,8 +87,10 @@ The sequencer cannot see the rail, so a supply dropout with RST_N held high leav
 released and VH recovers only through the slow filter.
 
 TRIM may change only while RST_N is low. After RST_N rises, VOUT is valid for trimming no
-earlier than five slow-corner filter time constants after the bypass releases (31 us after RST_N).
-The trim procedure (benches/trim.tcl) follows both rules: every run starts from reset at its code.
+earlier than 17 ms after the bypass releases, which is 31 us after RST_N: that is five filter time
+constants at slow_cold, where alpha is 7.8e-4 a period and tau_eff 3.3 ms (regulate at slow_cold).
+The simulated trim (benches/trim.tcl) cannot wait 17 ms. Every run starts from reset at its code,
+and the settling still to come is measured from the hold node's drift and added.
 
 ## Use
 
@@ -102,13 +104,33 @@ trim code search, and the logic bench's log reader), on inputs with known answer
 
     make test
 
-Sign-off is `signoff run signoff/pocketldo.toml` (`make signoff`), and `.ci/run` runs everything as
-CI does. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that
+Sign-off is `signoff run` on each configuration in signoff/ (`make signoff` runs the whole
+circuit's), and `.ci/run` runs everything as CI does. `make crossings` runs each block's shortest
+bench and every whole-circuit bench at the crossings of the ranges that the three corners leave out
+(crossings/crossings.toml); it takes about half an hour and is not part of CI. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that
 what failed is all on the list of open items, signoff/pending.
+
+## Drawn core
+
+sample_core and clamp_amp are drawn by one Magic script each (layout/), with the kit's device
+generators. `make layout` writes their GDS into build/layout, where a short KLayout step adds the
+EXTBlock and nSD layers that Magic leaves off rhigh and rppd. Each has an analog configuration
+(signoff/sample_core.toml, signoff/clamp_amp.toml) with DRC, LVS, extraction and one row on the
+block, and signoff/pocketldo.toml simulates their extracted netlists in every row.
+
+| cell | contents | area |
+|---|---|---|
+| sample_core | S1, S2, S3, dummies and bypass PMOS in one n-well on CLO with guard rings; C_hold as a 7 x 7 cmim array, the 2.5 pF on VSCALE beside it; rhigh reached at both ends | 56,911 um2 |
+| clamp_amp | input pair and PMOS mirror as D A B B A D with dummies, tail split around its bias device, substrate ring, 36 x 36 um cmim | 3,865 um2 |
+
+![sample_core](doc/sample_core_layout.png)
+![clamp_amp](doc/clamp_amp_layout.png)
 
 ## Required tools
 
 - signoff, the sign-off tool, which judges every row of the specification
 - ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's vlnggen), Icarus Verilog
 - xschem, Tcl 8.6 with tcllib, GNU make
+- Magic 8.3 and KLayout's Python module ($PYTHON_EXE), for the drawn core; netgen, which signoff
+  runs for LVS
 - the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk)
