@@ -28,9 +28,11 @@ Bload vout 0 I = {load} * tanh(v(vout) / 0.05)
 
 Xanalog vin 0 vout vref vddl trim0 trim1 trim2 trim3 trim4 smp hold byp clmp ldo_analog
 
-* In hold, VH keeps its charge with no DC path, so 1 Gohm from VSCALE stands for that charge at
-* DC. Its pole with C_hold is at 2.6 Hz, below the band. The shunts let the operating point converge.
-Rheld xanalog.vscale xanalog.vh 1g
+* In hold, VH keeps its charge with no DC path, so 100 Mohm from VSCALE stands for that charge at
+* DC, noiseless because the sampled kT/C is counted on its own. Its pole with C_hold is at 26 Hz.
+* With 1 Gohm, about 60 pA leaving VH in the DC operating point at ss, -20 C and 1.98 V put VH
+* 59 mV low, which the switched hold does not show. The shunts let the operating point converge.
+Rheld xanalog.vscale xanalog.vh 100meg noisy=0
 .options rshunt=1e12
 
 .control

@@ -236,3 +236,105 @@ Schematics of error_amp, pass_device, gate_clamp and ldo_bias
    These four were converted once from hand-written netlists and connect every pin through a net
    label, with no wires. They are the source now and are edited as schematics. The conversion
    script was a one-off aid and is not part of the project.
+
+Crossings of the ranges
+-----------------------
+
+The three sign-off corners leave out four crossings that the ranges allow: ss at -20 C with VIN
+1.98 V (ss_cold_high), ff at 100 C with VIN 1.62 V and VDDL 1.08 V (ff_hot_low), ff transistors
+with wcs resistors and capacitors at 100 C and 1.98 V (ff_wcs), and ss transistors with bcs
+passives at -20 C and 1.62 V (ss_bcs). ``make crossings`` runs each block's shortest bench and every
+whole-circuit bench there in one go (crossings/crossings.toml, which adds the four corners to
+signoff/pocketldo.toml). The figures below are from that run, with sample_core and clamp_amp
+extracted and the other blocks on the schematic, no mismatch seeds. Every bench ran to its end at
+every crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 30 14 24
+
+   * - block
+     - bench
+     - figure and limit
+     - result
+     - worst crossing
+   * - trim_divider
+     - divider
+     - range_pct at least 2.5, step_max_mv at most 2
+     - met
+     - 2.519% at ff_wcs, 1.966 mV at ss_bcs
+   * - sample_core
+     - hold_offset
+     - settled offset within 1.65 mV, with -6 and +6 mV clamp offset within 3.65 mV
+     - met
+     - -0.971, -1.706 mV at ss_cold_high, +0.563 mV at ff_hot_low
+   * - clamp_amp
+     - clamp_loop
+     - pm_deg at least 45
+     - met
+     - 81.1 deg at ff_hot_low
+   * - error_amp, pass_device
+     - loop
+     - pm_deg at least 45
+     - met
+     - 67.1 deg at ff_hot_low
+   * - error_amp
+     - ea_offset
+     - load_offset_mv (no seeds), limit 2 with seeds
+     - met
+     - 0.97 mV at ff_hot_low
+   * - gate_clamp
+     - clamp_engaged
+     - vout_err_mv at most 12
+     - met
+     - 0.57 mV at ss_bcs
+   * - ldo_bias
+     - bias_start
+     - start_us at most 50
+     - met
+     - 9.2 us at ss_bcs
+   * - level_shift
+     - shift_gap
+     - gaps at least 5 ns, delay at most 5 ns, width error at most 5%
+     - met
+     - 19.8 ns, 1.42 ns at ss_bcs, 1.27% at ff_hot_low
+   * - whole circuit
+     - regulate
+     - vout_err_mv at most 30, ripple at most 0.5 mV
+     - met
+     - 1.78 mV at ff_wcs, 0.008 mV at ss_cold_high
+   * - whole circuit
+     - trim
+     - vout_err_mv at most 6, both reference limits
+     - met
+     - 2.08 mV at ss_bcs, VREF 1.3635 V
+   * - whole circuit
+     - load_step
+     - undershoot at most 80 mV, overshoot at most 120 mV
+     - met
+     - 74.6 and 103.6 mV at ff_hot_low
+   * - whole circuit
+     - startup
+     - settle_us at most 50
+     - met
+     - 15.8 us at ss_cold_high
+   * - whole circuit
+     - psr, noise
+     - stretch rows
+     - psr missed, noise met
+     - psr 13.0 dB, noise 20.8 uVrms at ss_cold_high (after the holding resistor below)
+
+At every crossing, trim's verify run settled with VH - VSCALE within 0.08 mV of hold_offset at the
+same crossing (-0.94 against -0.97 mV at ss_cold_high, 0.25 against 0.21 mV at ff_hot_low).
+
+psr and noise gave no figure at first at the crossings. Their operating point put VOUT 57 mV low at
+ss_cold_high, because about 60 pA leaves VH in the DC operating point there and the 1 Gohm that
+stands for the held charge turned it into 59 mV. The switched hold does not show this leakage
+(hold_offset reads -0.97 mV there, as at slow_cold), so the holding resistor is now 100 Mohm and
+noiseless, and VOUT sits 5 mV from 1.200 V.
+
+CPU time of one whole-circuit transient, measured with ``signoff sim`` while other runs shared
+the machine (load 4 to 8 on 8 cores): regulate 175 s at tt and 185 s at slow_cold (87 us, single
+thread), each of trim's two transients about 160 s at tt, load_step 61 s at fast_hot, startup 75 s
+a case at tt. The plan's budget of 45 s is missed and stays listed as cpu_budget. A 50 ns maximum
+step saved only 10%, and the 2 ns bridge edges cost about 4%.
