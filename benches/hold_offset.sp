@@ -57,8 +57,8 @@ xp vhp vscale smp hold vin vddl 0 filter_path vos=6m
 
 .control
 save vhp0 vhn0 vhm vhp vscale
-tran 0.2n 52.2u 0 2n
-let tlast = 1u + 20*2.56u - 100n
+tran 0.2n 31.7u 0 2n
+let tlast = 1u + 12*2.56u - 100n
 let tprev = tlast - 2.56u
 
 * drift over the last period, read in the middle of the hold

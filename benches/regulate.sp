@@ -18,7 +18,7 @@ Bload vout 0 I = v(load_set) * tanh(v(vout) / 0.05)
 .save v(vout) i(vrail) v(xtop.xanalog.smp_hb) v(xtop.xanalog.vh) v(xtop.xanalog.vscale)
 
 .control
-tran 2n 87u 0 10n uic
+tran 2n 87u 0 50n uic
 
 * windows start and end on the end of a sampling pulse at S2's gate
 meas tran t_light_0 when v(xtop.xanalog.smp_hb)=0.8 rise=1 td=36u

@@ -78,8 +78,8 @@ proc regulate_parts {} {
             lappend body $line
         }
     }
-    if {![regexp {^tran .* 10n uic$} [lindex $control_lines 0]]} {
-        fail "benches/regulate.sp's control block does not start with its transient at a 10 ns maximum step"
+    if {![regexp {^tran .* uic$} [lindex $control_lines 0]]} {
+        fail "benches/regulate.sp's control block does not start with its transient"
     }
     return [list $body $control_lines]
 }

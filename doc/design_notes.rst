@@ -219,7 +219,7 @@ Block bench 1.2 mV away from the whole circuit
    like the bridges' outputs, and biases each clamp from its own ldo_bias. It then read +0.66 mV at
    tt, 0.04 mV from the whole circuit. This was with the wells on M; after they moved to CLO the
    two gate drives differ by only 0.05 mV, and the drawn core reads -0.46 mV in hold_offset
-   against -0.38 mV in regulate at tt.
+   against -0.42 mV in regulate at tt.
 
 Other tool behaviour met
    vlnggen names its library after a source ending in .v, so the Makefile links ldo_seq.sv as
@@ -337,4 +337,7 @@ CPU time of one whole-circuit transient, measured with ``signoff sim`` while oth
 the machine (load 4 to 8 on 8 cores): regulate 175 s at tt and 185 s at slow_cold (87 us, single
 thread), each of trim's two transients about 160 s at tt, load_step 61 s at fast_hot, startup 75 s
 a case at tt. The plan's budget of 45 s is missed and stays listed as cpu_budget. A 50 ns maximum
-step saved only 10%, and the 2 ns bridge edges cost about 4%.
+step saved 10 to 13% and moved the settled offset by 0.03 mV, so regulate and trim run with it,
+startup with 20 ns, and hold_offset reads its drift after 12 pulses instead of 20 (-0.459 against
+-0.457 mV at tt), which brought CI from 1854 s to under 30 minutes. The 2 ns bridge edges cost
+about 4%.

@@ -153,8 +153,8 @@ marked schematic.
      - high
      - regulate and trim form VH - VSCALE in uV, read it in the middle of the hold, and take the
        light window's drift over ten periods. They print ``hold_offset_mv``. hold_offset now drives
-       its gates like the macro does (see the design notes), and the two agree: -0.384 mV in
-       regulate against -0.457 mV in hold_offset at tt. VOUT is read for trimming no earlier than
+       its gates like the macro does (see the design notes), and the two agree: -0.416 mV in
+       regulate against -0.459 mV in hold_offset at tt, and within 0.08 mV at the four crossings. VOUT is read for trimming no earlier than
        17 ms after the bypass releases (five tau_eff at slow_cold, alpha 7.8e-4 a period).
      - ``regulate``, ``trim`` and ``hold_offset`` at every corner; the measurement's tests in
        tests/test_measure.tcl.

@@ -32,42 +32,60 @@ VSCALE and the gate clamp limits the pass current until the sequencer releases t
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads, no
-extracted layout), simulated by `signoff run signoff/pocketldo.toml` inside `.ci/run` on a clean
-clone. Each is the worst over the tt, slow_cold and fast_hot corners unless a row names fewer, and
-over 6 fixed mismatch seeds where a row has them.
+Every figure below comes from `signoff run` inside `.ci/run` on a clean clone. sample_core and
+clamp_amp are simulated as their extracted layouts (capacitance only) in every row, and every other
+block as its schematic with estimated wire loads. signoff labels such a mixed run "on the
+schematic" because some cells are not drawn yet. Each figure is the worst over the tt, slow_cold
+and fast_hot corners unless a row names fewer, and over the fixed mismatch seeds where a row has
+them.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| function_typ: untrimmed VOUT error at code 16 | at most 12 mV | 1.92 mV | tt |
-| function: the same at every corner | at most 30 mV | 3.20 mV | fast_hot |
-| vout_trimmed: VOUT error after trim, reference at -1% and +1% | at most 6 mV | 1.88 mV | slow_cold, VREF 1.3365 V |
-| vout_trimmed_mismatch: the same with 6 seeds at tt | at most 6 mV | 1.70 mV | seed 4, VREF 1.3365 V |
-| untrimmed_spread (stretch) | at most 30 mV | 14.4 mV | tt, VREF 1.3635 V |
-| trim_range, 6 seeds | at least 2.5% | 2.528% | slow_cold |
-| trim_step, 6 seeds | at most 2 mV | 1.966 mV | fast_hot |
-| ripple at the sampling rate | at most 0.5 mV | 0.008 mV | fast_hot |
-| undershoot, 0.1 to 10 mA in 1 us | at most 80 mV | 64.5 mV | slow_cold |
-| phase_margin, 0.1 and 10 mA | at least 45 deg | 67.1 deg | fast_hot |
-| startup, 10 us rail ramp to within 1% | at most 50 us | 31.0 us | slow_cold |
-| quiescent current at 0.1 mA | at most 120 uA | 50.1 uA | tt |
+| function_typ: untrimmed VOUT error at code 16 | at most 12 mV | 1.07 mV | tt |
+| function: the same at every corner | at most 30 mV | 1.65 mV | fast_hot |
+| vout_trimmed: VOUT error after trim, reference at -1% and +1% | at most 6 mV | 1.78 mV | slow_cold, VREF 1.3635 V |
+| vout_trimmed_mismatch: the same with 6 seeds at tt | at most 6 mV | 1.48 mV | seed 1, VREF 1.3635 V |
+| untrimmed_spread (stretch) | at most 30 mV | 13.3 mV | fast_hot, VREF 1.3635 V |
+| trim_range, 6 seeds | at least 2.5% | 2.528% | slow_cold, seed 6 |
+| trim_step, 6 seeds | at most 2 mV | 1.966 mV | fast_hot, seed 1 |
+| ripple at the sampling rate | at most 0.5 mV | 0.005 mV | fast_hot |
+| undershoot, 0.1 to 10 mA in 1 us | at most 80 mV | 74.1 mV | fast_hot |
+| phase_margin, 0.1 and 10 mA | at least 45 deg | 66.8 deg | fast_hot |
+| startup, 10 us rail ramp to within 1% | at most 50 us | 17.5 us | slow_cold |
+| quiescent current at 0.1 mA | at most 120 uA | 56.0 uA | tt |
 | psr_100k (stretch), hold state | at least 25 dB | 12.7 dB, missed | slow_cold |
-| noise (stretch), .noise of the hold state plus kT/C, an estimate | at most 60 uVrms | 23.4 uVrms | fast_hot |
-| clamp_phase_margin | at least 45 deg | 81.3 deg | fast_hot |
+| noise (stretch), .noise of the hold state plus kT/C, an estimate | at most 60 uVrms | 23.1 uVrms | fast_hot |
+| clamp_phase_margin | at least 45 deg | 80.9 deg | fast_hot |
 | bias_startup | at most 50 us | 9.25 us | slow_cold |
 | logic_bench, logic_reset (Icarus) | 0 | 0, 0 | no corners |
 | tone_rejection, model_tau | | not built | the real-number model does not exist yet |
 | flow_slack, flow_violations | | not built | the OpenROAD flow script does not exist yet |
 
-The project's own rows from the design review hold too: the settled hold offset is -0.52 mV at tt
-(-1.78 and +0.74 mV with the clamp offset forced to -6 and +6 mV), and S3 opens at least 19.8 ns
-from S1 and S2 at every corner. What is not met or not built is listed in signoff/pending.
+The project's own rows, from the design review:
 
-CPU time of one whole-circuit transient at slow_cold, measured with `signoff sim` on an idle
-machine: regulate 66 s (and each of the two transients of a trim run), load_step 34 s, startup
-38 s (151 s for its four cases). The plan's budget is 45 s, so regulate and trim miss it. They run
-at reltol 1e-4 because their settling estimate rests on hold-node drifts of a few uV. A whole CI
-run takes about 12 minutes on 8 cores.
+| row | limit | worst | where |
+|---|---|---|---|
+| hold_offset_charge: settled VH - VSCALE | within 1.65 mV | -0.59 mV | slow_cold |
+| hold_offset_clamp_low, clamp offset forced to -6 mV | within 3.65 mV | -1.31 mV | slow_cold |
+| hold_offset_clamp_high, +6 mV | within 3.65 mV | +0.23 mV | fast_hot |
+| hold_gap_open, hold_gap_close | at least 5 ns | 19.9, 19.8 ns | slow_cold |
+| shift_delay, shift_width | at most 5 ns, 5% | 1.47 ns, 1.22% | slow_cold, fast_hot |
+| shift_ramp | 1 | 1 | every corner |
+| overshoot, 10 to 0.1 mA in 1 us | at most 120 mV | 98.3 mV | fast_hot |
+| ea_load_offset, 30 seeds | at most 2 mV | 0.83 mV | tt, seed 14 |
+| clamp_engaged: VOUT error at 10 mA with the gate clamp on | at most 12 mV | 0.52 mV | slow_cold |
+| clamp_amp_phase_margin (signoff/clamp_amp.toml, drawn clamp alone) | at least 45 deg | 80.8 deg | fast_hot |
+| hold_offset_core (signoff/sample_core.toml, drawn core and clamp) | within 1.65 mV | -0.97 mV | slow_cold |
+
+Both drawn cells have zero DRC errors in the kit's KLayout deck and match LVS. Two planted faults
+are caught: a level-shifter latch sized four times too strong (shift_width) and a clamp-amplifier
+finger whose gate contact lands on the wrong track (LVS). What is not met or not built is listed
+in signoff/pending. The four crossings of the ranges that the corners leave out were run once with
+`make crossings` and are recorded in doc/design_notes.rst.
+
+CI took 1854 s on 8 cores for the figures above, of which `signoff run signoff/pocketldo.toml`
+took 1784 s. A whole-circuit transient costs 110 to 240 s of CPU there, against the plan's 45 s,
+which stays listed as cpu_budget.
 
 ## Ports and operating rules
 
