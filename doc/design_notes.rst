@@ -127,7 +127,7 @@ LVS and DRC on the first clamp_amp
 Whole circuit with the extracted core at fast_hot
    With the 500 ps bridge edges, regulate at fast_hot stopped at 23.5 us in the HOLD shifter once
    the extracted core was in. Removing any one class of coupling capacitance did not cure it, only
-   thinning them all. With the 2 ns bridge edges (see below) it runs to its end at the 10 ns
+   thinning them all. With the 2 ns bridge edges (see below) it runs to its end at a 10 ns or 50 ns
    maximum step.
 
 Simulation and benches
