@@ -41,14 +41,14 @@ them.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| function_typ: untrimmed VOUT error at code 16 | at most 12 mV | 1.07 mV | tt |
-| function: the same at every corner | at most 30 mV | 1.65 mV | fast_hot |
-| vout_trimmed: VOUT error after trim, reference at -1% and +1% | at most 6 mV | 1.78 mV | slow_cold, VREF 1.3635 V |
+| function_typ: untrimmed VOUT error at code 16 | at most 12 mV | 1.04 mV | tt |
+| function: the same at every corner | at most 30 mV | 1.63 mV | fast_hot |
+| vout_trimmed: VOUT error after trim, reference at -1% and +1% | at most 6 mV | 1.81 mV | slow_cold, VREF 1.3635 V |
 | vout_trimmed_mismatch: the same with 6 seeds at tt | at most 6 mV | 1.48 mV | seed 1, VREF 1.3635 V |
 | untrimmed_spread (stretch) | at most 30 mV | 13.3 mV | fast_hot, VREF 1.3635 V |
 | trim_range, 6 seeds | at least 2.5% | 2.528% | slow_cold, seed 6 |
 | trim_step, 6 seeds | at most 2 mV | 1.966 mV | fast_hot, seed 1 |
-| ripple at the sampling rate | at most 0.5 mV | 0.005 mV | fast_hot |
+| ripple at the sampling rate | at most 0.5 mV | 0.005 mV | tt |
 | undershoot, 0.1 to 10 mA in 1 us | at most 80 mV | 74.1 mV | fast_hot |
 | phase_margin, 0.1 and 10 mA | at least 45 deg | 66.8 deg | fast_hot |
 | startup, 10 us rail ramp to within 1% | at most 50 us | 17.5 us | slow_cold |
@@ -67,7 +67,7 @@ The project's own rows, from the design review:
 |---|---|---|---|
 | hold_offset_charge: settled VH - VSCALE | within 1.65 mV | -0.59 mV | slow_cold |
 | hold_offset_clamp_low, clamp offset forced to -6 mV | within 3.65 mV | -1.31 mV | slow_cold |
-| hold_offset_clamp_high, +6 mV | within 3.65 mV | +0.23 mV | fast_hot |
+| hold_offset_clamp_high, +6 mV | within 3.65 mV | +0.24 mV | fast_hot |
 | hold_gap_open, hold_gap_close | at least 5 ns | 19.9, 19.8 ns | slow_cold |
 | shift_delay, shift_width | at most 5 ns, 5% | 1.47 ns, 1.22% | slow_cold, fast_hot |
 | shift_ramp | 1 | 1 | every corner |
@@ -83,9 +83,9 @@ finger whose gate contact lands on the wrong track (LVS). What is not met or not
 in signoff/pending. The four crossings of the ranges that the corners leave out were run once with
 `make crossings` and are recorded in doc/design_notes.rst.
 
-CI took 1854 s on 8 cores for the figures above, of which `signoff run signoff/pocketldo.toml`
-took 1784 s. A whole-circuit transient costs 110 to 240 s of CPU there, against the plan's 45 s,
-which stays listed as cpu_budget.
+CI took 1512 s (25 minutes) on 8 cores for the figures above, of which `signoff run
+signoff/pocketldo.toml` took 1445 s. A whole-circuit transient takes about 80 to 240 s
+there under the full load of eight runs, against the plan's 45 s, which stays listed as cpu_budget.
 
 ## Ports and operating rules
 
