@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Every failure met while the first cut was brought up, with its cause and the fix. Figures come
-from ``signoff sim`` on the schematic at tt unless a corner is named.
+Every failure met while the design was brought up, with its cause and the fix. Figures come from
+``signoff sim`` at tt unless a corner is named. Notes from before the core was drawn use the
+schematic throughout. The Layout notes, the crossings and the bench notes that name the drawn core
+use the extracted sample_core and clamp_amp, with every other block on its schematic.
 
 Circuit
 -------
