@@ -14,6 +14,20 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 all: netlists logic layout
 
+.PHONY: help
+help:
+	@echo "make help        this list"
+	@echo "make all         netlists, the sequencer library and the drawn layouts (the default)"
+	@echo "make netlists    SPICE netlists of the leaf schematics in build/netlist"
+	@echo "make logic       the sequencer's ngspice library (vlnggen) in build/logic"
+	@echo "make layout      GDS of the drawn cells in build/layout"
+	@echo "make test        tests of the project's own scripts (tests/all.tcl)"
+	@echo "make regulate    the regulate bench at tt, which prints its figures"
+	@echo "make signoff     signoff run $(CONFIG), the whole circuit's sign-off"
+	@echo "make crossings   the benches at the four crossings of crossings/crossings.toml, about half an hour"
+	@echo "make datasheet   table and curves of doc/ from a run, RUN=$(RUN) RUN_NAME=\"...\""
+	@echo "make clean       removes build and spec"
+
 netlists: $(NETLISTS)
 
 # xschem exits 0 even when the kit's symbols are not found, so the text it leaves is checked

@@ -21,7 +21,7 @@ vclamp clamp_src 0 PWL(0 0 {t_on} 0 {t_on+2n} {vddl})
 rclamp clamp_src clamp 1k
 xshift vddl vin 0 clamp clamp_h clamp_hb level_shift
 
-xamp vin 0 vout vh pg ibea error_amp
+xamp vin 0 vout vout vh pg ibea error_amp
 xpass vin pg vout 0 pass_device
 xgate_clamp vin pg clamp_hb gate_clamp
 

@@ -12,7 +12,7 @@ rheld held_src vh 10k
 chold vh 0 60p
 
 * regulator with the gate clamp released through the shifter's output resistance
-xamp vin 0 vout vh pg ibea error_amp
+xamp vin 0 vout vout vh pg ibea error_amp
 xpass vin pg vout 0 pass_device
 xclamp vin pg clampb gate_clamp
 rclampb vin clampb 1k

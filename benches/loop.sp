@@ -10,8 +10,8 @@ chold vh 0 60p
 xbias vin 0 ibea ibcl ldo_bias
 xclampload ibcl ibcl 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 
-* regulator with the clamp released
-xamp vin 0 inp vh pg ibea error_amp
+* regulator with the clamp released; Cc stays on the real VOUT, only the + input is broken
+xamp vin 0 vout inp vh pg ibea error_amp
 xpass vin pg vout 0 pass_device
 xclamp vin pg vin gate_clamp
 iload vout 0 0.1m
@@ -23,64 +23,41 @@ vinject inject 0 dc 0 ac 1
 
 .control
 set noaskquit
+
+* Each load: operating point, the gm of the input device and of the current buffer under PG,
+* then the loop gain. scripts/loop.tcl reads the sweeps and judges the margins.
 op
-let op_error_mv = 1000*abs(v(vout) - 1.2)
-set last = $curplot
-ac dec 20 0.1 1g
+let op_light_mv = 1000*abs(v(vout) - 1.2)
+let gm_input_light_us = 1e6*@n.xamp.xm2.nsg13_hv_nmos[gm]
+let gm_buffer_light_us = 1e6*@n.xamp.xm8.nsg13_hv_nmos[gm]
+print op_light_mv gm_input_light_us gm_buffer_light_us
+ac dec 50 0.1 1g
 let loop = -v(vout)/v(inp)
 let loopdb = db(loop)
 let loopph = 180/pi*cph(loop)
-* A loop that never reaches 0 dB keeps these values and fails below.
-let ugf_light = 0
-let ph_light = -360
-meas ac ugf_light when loopdb=0 fall=1
-meas ac ph_light find loopph when loopdb=0 fall=1
-meas ac dcdb_light find loopdb at=0.1
-meas ac dcph_light find loopph at=0.1
+wrdata loop_0.1m.txt loopdb loopph
+let dc_phase_light = loopph[0]
 
 alter iload dc=10m
-ac dec 20 0.1 1g
+op
+let op_heavy_mv = 1000*abs(v(vout) - 1.2)
+let gm_input_heavy_us = 1e6*@n.xamp.xm2.nsg13_hv_nmos[gm]
+let gm_buffer_heavy_us = 1e6*@n.xamp.xm8.nsg13_hv_nmos[gm]
+print op_heavy_mv gm_input_heavy_us gm_buffer_heavy_us
+ac dec 50 0.1 1g
 let loop = -v(vout)/v(inp)
 let loopdb = db(loop)
 let loopph = 180/pi*cph(loop)
-* A loop that never reaches 0 dB keeps these values and fails below.
-let ugf_heavy = 0
-let ph_heavy = -360
-meas ac ugf_heavy when loopdb=0 fall=1
-meas ac ph_heavy find loopph when loopdb=0 fall=1
-meas ac dcdb_heavy find loopdb at=0.1
-meas ac dcph_heavy find loopph at=0.1
-
 wrdata loop_10m.txt loopdb loopph
-setplot ac1
-wrdata loop_0.1m.txt loopdb loopph
-setplot ac2
-let pm_light_deg = 180 + ac1.ph_light
-let pm_heavy_deg = 180 + ph_heavy
-let pm_deg = min(pm_light_deg, pm_heavy_deg)
-let dc_phase_deg = ac1.dcph_light
-if abs(dcph_heavy) gt abs(dc_phase_deg)
-  let dc_phase_deg = dcph_heavy
+let dc_phase_heavy = loopph[0]
+
+* worst of both loads
+let op_error_mv = max(op1.op_light_mv, op2.op_heavy_mv)
+let gm_ratio = min(op1.gm_buffer_light_us/op1.gm_input_light_us, op2.gm_buffer_heavy_us/op2.gm_input_heavy_us)
+let dc_phase_deg = ac1.dc_phase_light
+if abs(dc_phase_heavy) gt abs(dc_phase_deg)
+  let dc_phase_deg = dc_phase_heavy
 end
-* positive feedback or no crossover fails the row
-if abs(dc_phase_deg) gt 90
-  let pm_deg = -180
-end
-if ac1.ugf_light eq 0
-  let pm_deg = -180
-end
-if ugf_heavy eq 0
-  let pm_deg = -180
-end
-* an operating point away from regulation voids the margin
-let op_error_mv = {$last}.op_error_mv
-if op_error_mv gt 30
-  let pm_deg = -180
-end
-let ugf_khz = ac1.ugf_light/1e3
-let ugf_heavy_khz = ugf_heavy/1e3
-let dc_gain_db = dcdb_heavy
-let dc_gain_light_db = ac1.dcdb_light
-print op_error_mv pm_deg ugf_khz pm_light_deg pm_heavy_deg ugf_heavy_khz dc_gain_db dc_gain_light_db dc_phase_deg
+print op_error_mv dc_phase_deg gm_ratio
 .endc
 .end

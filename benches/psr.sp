@@ -38,6 +38,7 @@ Rheld xanalog.vscale xanalog.vh 100meg noisy=0
 .control
 set op_bad = 0
 let worst = 1000
+let worst_1m = 1000
 foreach load 0.1m 10m
   alterparam load=$load
   reset
@@ -47,19 +48,25 @@ foreach load 0.1m 10m
   if op_error_mv gt 30
     set op_bad = 1
   end
-  ac dec 10 1k 1meg
+  ac dec 10 1k 10meg
   wrdata psr_{$load}.txt vdb(vout)
   meas ac gain_100k find vdb(vout) at=100k
+  meas ac gain_1m find vdb(vout) at=1meg
   set last = $curplot
   setplot const
   let psr_case = -{$last}.gain_100k
-  echo "load $load: psr_case_db = $&psr_case"
+  let psr_case_1m = -{$last}.gain_1m
+  echo "load $load: rejection $&psr_case dB at 100 kHz, $&psr_case_1m dB at 1 MHz"
   if psr_case lt worst
     let worst = psr_case
+  end
+  if psr_case_1m lt worst_1m
+    let worst_1m = psr_case_1m
   end
 end
 if $op_bad eq 0
   echo "psr_db = $&worst"
+  echo "psr_1m_db = $&worst_1m"
 else
   echo "psr: VOUT is more than 30 mV from 1.200 V at the operating point, so no figure"
 end

@@ -19,7 +19,7 @@ Xclamp VH CLO IBCL VIN VSS clamp_amp
 Xbias VIN VSS IBEA IBCL ldo_bias
 
 * regulation loop
-Xerror VIN VSS VOUT VH PG IBEA error_amp
+Xerror VIN VSS VOUT VOUT VH PG IBEA error_amp
 Xpass VIN PG VOUT VSS pass_device
 Xgate_clamp VIN PG CLMP_HB gate_clamp
 

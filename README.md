@@ -147,6 +147,88 @@ bench and every whole-circuit bench at the crossings of the ranges that the thre
 (crossings/crossings.toml); it takes about half an hour and is not part of CI. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that
 what failed is all on the list of open items, signoff/pending.
 
+## Running one bench
+
+While a block is being changed, one bench at one corner is usually enough. `signoff sim` runs the
+named benches of a configuration, prints every figure they print and judges the rows that use them:
+
+    signoff sim signoff/pocketldo.toml BENCH --corner CORNER [--samples 0] [--out DIR]
+
+For example, `signoff sim signoff/pocketldo.toml loop --corner tt --samples 0 --out build/sim_loop`
+gives the loop's phase margin at both loads in a few seconds. Several benches may be named at once,
+and --corner takes a comma-separated list. `--samples 0` leaves out the mismatch seeds that some
+rows run (30 for ea_load_offset, 6 for the trim and divider rows). The output ends with "Not a
+sign-off", since only `signoff run` signs off.
+
+| bench | configuration | what it simulates | time at one corner |
+|---|---|---|---|
+| regulate | pocketldo | whole circuit at code 16, 0.1 then 10 mA in one 87 us transient | 175 s at tt, 185 s at slow_cold |
+| trim | pocketldo | the tester's trim procedure, two whole-circuit transients | 5 to 6.5 minutes |
+| load_step | pocketldo | 0.1 to 10 mA and back with 1 us edges | 61 s at fast_hot |
+| startup | pocketldo | 10 us rail ramp, RST_N rising at 0 or 10 us, both loads (four transients) | 75 s a transient at tt |
+| psr | pocketldo | rail to VOUT rejection in the hold state | 8 s |
+| noise | pocketldo | output noise of the hold state | 8 s |
+| model | pocketldo | block runs of the extracted filter and loop, then the real-number model | 88 s at tt |
+| divider | pocketldo | trim divider with its load, all 32 codes | 14 s |
+| divider_heads | pocketldo | rppd head share of each divider section | under 1 s |
+| loop | pocketldo | regulation loop gain, broken at the error amplifier | 3 s |
+| ea_offset | pocketldo | error amplifier offset at 0.1 and 10 mA | 3 s without seeds |
+| clamp_engaged | pocketldo | regulation at 10 mA with the gate clamp on | 10 s |
+| clamp_loop | pocketldo | clamp_amp in its unity-gain loop, hold state | 2 s |
+| bias_start | pocketldo | bias start-up on a 10 us rail ramp | 1 s |
+| hold_offset | pocketldo | settled hold offset of the sampled filter through the real gate drive | 110 s |
+| shift_gap | pocketldo | gaps between the S3 and S1/S2 gates through the level shifters | 12 s |
+| logic | pocketldo | ldo_seq in Icarus (no corners) | under 1 s |
+| flow | pocketldo | ldo_seq through the OpenROAD flow (no corners) | about 90 s |
+| clamp_amp_loop | clamp_amp | drawn clamp alone in its unity-gain loop | 1 s |
+| hold_core | sample_core | drawn core and clamp, settled hold offset | 18 s |
+| pass_drop | pass_device | VIN to VOUT drop at 12 mA with PG at 0.5 V | not recorded |
+
+The times of regulate, trim, load_step, startup, model and flow are those recorded in
+doc/design_notes.rst, most of them with other runs on the machine. The others were measured at tt
+on 8 cores at a load of 1 to 3, with `signoff sim signoff/pocketldo.toml BENCH --corner tt
+--samples 0 --out DIR` (clamp_amp_loop and hold_core with their own configurations).
+
+The three corners are defined in every signoff/*.limits.toml:
+
+| corner | process | VIN | VDDL | temperature | resistors, capacitors, HBT |
+|---|---|---|---|---|---|
+| tt | tt | 1.80 V | 1.20 V | 25 C | typical |
+| slow_cold | ss | 1.62 V | 1.08 V | -20 C | wcs |
+| fast_hot | ff | 1.98 V | 1.32 V | 100 C | bcs |
+
+The crossings ss_cold_high, ff_hot_low, ff_wcs and ss_bcs are defined only in
+crossings/crossings.toml, so they are run with that file as the configuration, for example
+`signoff sim crossings/crossings.toml psr --corner ss_bcs --samples 0 --out build/sim_psr`.
+
+Without --out the results land in build/signoff/NAME, where NAME is the configuration's name
+(pocketldo, clamp_amp, ...). That folder is emptied first, and it is also where `signoff run`
+leaves the run that `make datasheet` reads, so `make regulate` or a `signoff sim` without --out
+replaces that run. A run leaves spec/table.md with the judged rows and spec/values.csv with every
+figure by row and corner. Each bench and corner has its own folder spec/BENCH/CORNER, which
+contains the deck as ngspice ran it (run.sp), its output (run.log), the cells' netlist
+(cells.spice) and the files the deck wrote with wrdata. A command bench leaves command.log there
+instead of run.log, and a post script leaves post.log.
+
+`make regulate` prints one line of figures, first those the deck measures and then those that
+scripts/measure.tcl works out from them:
+
+| name | unit | meaning |
+|---|---|---|
+| t_light_0, t_light_1, t_heavy_0, t_heavy_1, t_kick_0, t_kick_1 | s | window edges, each at the end of a sampling pulse |
+| light_periods, kick_periods | sampling periods | length of the 0.1 mA window and of the far-code (code 31) window |
+| vout_light, vout_heavy | V | mean VOUT at 0.1 and 10 mA |
+| ripple_light, ripple_heavy | V | VOUT peak to peak in each load's window |
+| irail_light | A | mean rail current at 0.1 mA, negative because the rail sources it |
+| gap_light_0, gap_light_1, gap_kick_0, gap_kick_1 | uV | VH - VSCALE half a period after each window edge |
+| gap_heavy | uV | mean VH - VSCALE at 10 mA |
+| vout_err_mv | mV | settled VOUT error from 1.200 V, the worse of both loads |
+| ripple_pp_mv | mV | the larger of the two ripples |
+| iq_ua | uA | quiescent current, the rail current less the 0.1 mA load |
+| alpha | none | share of VSCALE - VH that VH takes each pulse |
+| hold_offset_mv | mV | settled VH - VSCALE |
+| settle_remaining_mv | mV | what VOUT still moves at 0.1 mA before it settles |
+
 ## Drawn core
 
 sample_core and clamp_amp are drawn by one Magic script each (layout/), with the kit's device
