@@ -4,6 +4,7 @@
 set project [file dirname [file dirname [file normalize [info script]]]]
 source [file join $project scripts measure.tcl]
 source [file join $project scripts spice.tcl]
+source [file join $project scripts loop.tcl]
 
 namespace eval model {
     variable period 2.56e-6
@@ -115,10 +116,20 @@ proc model::main {root} {
     if {[measure::get $loop op_error_mv] > 30} {
         error "the loop's operating point is [measure::get $loop op_error_mv] mV from 1.200 V"
     }
-    if {[measure::get $loop pm_deg] <= 0} {
-        error "the loop is open or unstable: phase margin [measure::get $loop pm_deg] deg"
+    if {abs([measure::get $loop dc_phase_deg]) > 90} {
+        error "the loop's feedback is positive: [measure::get $loop dc_phase_deg] deg at DC"
     }
-    lassign [loop_figures $loop] gain_db crossover_khz
+    set sweeps [dict create]
+    foreach load {0.1m 10m} gain_name {dc_gain_light_db dc_gain_db} crossover_name {ugf_khz ugf_heavy_khz} {
+        set points [loop::read_sweep [file join $folder loop_$load.txt]]
+        set margins [loop::margins $points]
+        if {[dict get $margins count] != 1 || ![dict exists $margins pm] || [dict get $margins pm] <= 0} {
+            error "the loop at $load crosses 0 dB [dict get $margins count] times or has no phase margin"
+        }
+        dict set sweeps $gain_name [lindex $points 0 1]
+        dict set sweeps $crossover_name [expr {[dict get $margins fc] / 1e3}]
+    }
+    lassign [loop_figures $sweeps] gain_db crossover_khz
 
     # the switched filter's own time constant, from a 50 mV step over at least one of them
     set periods [step_periods $alpha]

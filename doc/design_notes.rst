@@ -896,9 +896,98 @@ does not change. It was not kept.
 Oscillation at 10 mA under mismatch with Cc on COMP (attempt 2)
    Symptom: in the clean-clone CI run on attempt 2, trim with mismatch seed 5 at tt gave
    vout_err_mv of 106 at both references. Its heavy window (10 mA) held VOUT at 1.30 V with 0.47 V
-   peak to peak, in the untrimmed run as well as the trimmed one, and the run of seed 4 at VREF
-   1.3635 V was still in its second transient after 18 minutes, when CI was stopped. Cause: not
-   found. The single-bench runs of attempt 2 had no mismatch seed in any loop-bearing bench but
-   ea_offset, which holds the loop at DC, and the loop gain at 0.1 mA already came back to -3.5 dB at
-   3 MHz. Fix: none yet. Cc is back on PG with the detectors at 20 units, and a further attempt
-   needs the loop bench and load_step run over the mismatch seeds first.
+   peak to peak, and the run of seed 4 at VREF 1.3635 V was still in its second transient after 18
+   minutes, when CI was stopped. The attempt was taken out, and the cause was found afterwards, on
+   the attempt's own commit (a3f1af7) checked out beside the project.
+
+   First the case was run again in the whole circuit: ``regulate`` over six seeds at tt held VOUT in
+   a 0.46 V peak-to-peak swing in its 10 mA window at seeds 4 and 5, and regulated at the others.
+   A short deck then held only the loop (error_amp, pass_device, gate_clamp released, ldo_bias, VH
+   fixed through 1 kohm and 60 pF, rail through 0.2 ohm) and stepped the load from 0.1 to 10 mA in
+   1 us, saving VOUT, PG, COMP and the detector nodes BND, BNU, INH and INHB. Mismatch draws follow
+   the order of the devices in the netlist, so seed 5 of the short deck is not seed 5 of the whole
+   circuit; over 30 seeds the short deck went into the same swing at four (9, 15, 18 and 21),
+   509 to 520 mV peak to peak, and settled at the rest.
+
+   Cause: a limit cycle at 20 MHz, the frequency at which the loop gain at 10 mA peaked. Read from
+   seed 9, each cycle runs so: VOUT falls fast, the droop detector fires (BND rises to 1.08 V) and
+   MPD pulls PG down by 0.15 V, VOUT rebounds by 0.5 V within 25 ns, and Cc carries that step onto
+   COMP, which rises from 0.15 to 0.65 V. M8, biased at 4 uA, is then cut off, because Cc's
+   displacement current is about 270 uA, so the current buffer and with it the compensation are
+   gone for part of each cycle. The rise detector never fires (BNU stays at VIN), so INH never
+   holds the droop detector off, and the next fall fires it again. The small-signal loop of the
+   attempt had a single crossover with 99 to 100 deg of phase margin and 15 dB of gain margin at
+   every one of the 30 seeds, but above the crossover the gain came back to -2.1 to -3.4 dB (3.6 MHz
+   at 0.1 mA, 21 MHz at 10 mA): the current buffer's pole pair peaking on the level gm2/gm8, with
+   the cascode M8 at about the input device's current (gm8/gm2 = 1.17). The detector's kick is
+   enough to carry a loop that close to 0 dB into the cycle.
+
+   Fix: the current buffer runs at four times the input device's current with four times the
+   width (gm8/gm2 = 4.3 to 4.5), and both detectors are gone (attempt 4 below).
+
+The new loop bench (scripts/loop.tcl on the sweeps of benches/loop.sp) on the attempt's design at
+tt, 30 seeds, 50 points a decade: phase margin 99 to 100 deg, gain margin 14.8 to 15.3 dB, one 0 dB
+crossing at every seed, and loop_level -3.44 to -2.12 dB (seed 5: -2.96 dB at 0.1 mA, -3.68 dB at
+10 mA). The loop_level row (at most -10 dB) fails at every seed, so the attempt would not have
+passed the bench. No seed's small-signal loop crossed 0 dB twice, so the crossing count alone
+would not have caught it; the oscillation needs the detector's large-signal kick.
+
+Attempt 4: a current buffer four times the input, no detectors
+   Cc (2 x 61 x 61 um cmim, 11.2 pF) is inside error_amp, from VOUT to COMP beside M8. The folding
+   sources M3 and M4 carry five times an input device's current (5 x 20u/4u), so the NMOS cascodes
+   M7 and M8 carry four times it, at 80u/1u in four fingers, which keeps them near weak inversion
+   and gives gm8/gm2 = 4.3 to 4.5 at both loads and every corner (loop prints both gm's and the
+   ratio). The bottom mirror is 8 x 16u/8u and the PMOS cascodes 40u/2u, for the offset (below).
+   error_amp has a separate input VFB for the + input, so that the loop bench breaks only the
+   input while Cc stays on the real VOUT.
+
+   The droop and rise detectors were sized for 17 pF of Miller capacitance on PG. With Cc on COMP
+   the linear loop alone met every load-step row, because the path VOUT to Cc to COMP to M8 pulls
+   PG down on a droop at once, without waiting for the input pair, so both detectors, with their
+   16 pF of cmim and about 11 uA of standing current, were taken out. No detector stays, so there
+   is no trip margin to show over seeds.
+
+Attempt 4 was sized in a short scratch deck (the loop bench's circuit with the amplifier's sizes as
+parameters, and a closed-loop copy for rejection and the load step, the whole-circuit benches
+then confirming), at the corner named:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - amplifier (tail units, folding units, M7/M8 width, Cc)
+     - corner
+     - loop (0.1 mA / 10 mA)
+     - psr at 100 kHz; load step
+   * - 2, 2, 10u, 13.5 pF (the attempt's output branch, no detectors)
+     - tt
+     - 281 / 550 kHz, PM 83 / 87 deg
+     - 20.4 dB at 10 mA; undershoot 107 mV, overshoot 152 mV
+   * - 1, 3, 40u, 13.5 pF
+     - slow_cold
+     - 240 / 486 kHz, PM 91 deg, level -12.0 dB
+     - 36.3 dB; undershoot 42.6 mV, overshoot 27.1 mV, dip after release 20.4 mV
+   * - 2, 5, 40u, 6.9 pF
+     - slow_cold
+     - 587 kHz / 1.12 MHz, PM 85 / 88 deg
+     - 39.8 dB; undershoot 45.8 mV, overshoot 54.5 mV
+   * - 2, 5, 40u, 11.2 pF
+     - slow_cold
+     - 370 / 714 kHz, PM 89 / 90 deg, gm8/gm2 3.7
+     - 38.8 dB; undershoot 39.7 mV, overshoot 37.9 mV, dip 2.4 mV
+   * - 2, 5, 80u, 11.2 pF (kept, before the cascode and mirror change below)
+     - slow_cold
+     - 363 / 707 kHz, PM 89 / 90 deg, gm8/gm2 4.5
+     - 38.4 dB; undershoot 36.4 mV, overshoot 33.2 mV, dip 6.0 mV
+
+More Cc made the droop response faster (the path through COMP) but left PG rising past its
+light-load value at the end of the release edge, which dipped VOUT by up to 20 mV below the 10 mA
+level; less Cc removed the dip and raised the overshoot toward 60 mV. 11.2 pF sits between.
+
+Offset moving with load, attempt 4
+   Symptom: ea_load_offset 1.73 mV at tt with no mismatch (limit 2 mV over 30 seeds; the design
+   with Cc on PG read 0.83 mV worst over the seeds). Cause: at 0.1 mA X sits 0.47 V below PG, and with five times the folding current
+   the 20u/1u PMOS cascodes let that difference reach F1 and F2 and unbalance M3 and M4. Fix: the
+   PMOS cascodes are 40u/2u (0.99 mV at tt), and the bottom mirror 8 x 16u/8u, since its mismatch
+   moves the offset in proportion to the folding current, which rises with load: 1.59 mV worst over
+   30 seeds, against 1.81 mV with 4 x 16u/8u.

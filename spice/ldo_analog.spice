@@ -20,8 +20,14 @@ Xbias VIN VSS IBEA IBCL ldo_bias
 
 * regulation loop
 Xerror VIN VSS VOUT VOUT VH PG IBEA error_amp
-Xpass VIN PG VOUT VSS pass_device
+Xpass VIN_PASS PG VOUT_PASS VSS pass_device
 Xgate_clamp VIN PG CLMP_HB gate_clamp
+
+* The pass device's extraction holds capacitance only, so its VIN and VOUT straps enter here as
+* wire estimates: 0.072 and 0.12 ohm at 100 C, hand-computed in layout/pass_device.tcl, given at
+* 25 C because the kit's metal carries +3530 ppm/K. VOUT is sensed and loaded at the strap's far end.
+Xstrap_vin VIN VIN_PASS Rparasitic R=0.057
+Xstrap_vout VOUT_PASS VOUT Rparasitic R=0.095
 
 * wiring between blocks, estimated from the floorplan (C_out and C_hold sit beside their blocks)
 Xwire_vscale VSCALE VSS cparasitic C=8f

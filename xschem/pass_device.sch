@@ -9,13 +9,13 @@ C {ipin.sym} -200 40 0 0 {name=p101 lab=PG}
 C {iopin.sym} -200 80 0 0 {name=p102 lab=VOUT}
 C {iopin.sym} -200 120 0 0 {name=p103 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MP l=0.4u w=2000u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {pass device, 2000u/0.4u in 8 fingers of 250u, as long as C_out is high, since each finger is one extracted device: 14.0 mA at 0.42 V and PG 0.5 V at slow_cold, 12 mA needed} 180 -75 0 0 0.15 0.15 {}
+T {pass device, 2000u/0.4u in 8 fingers of 250u, as tall as C_out since Magic extracts each finger as one device: 13.9 mA at 0.42 V and PG 0.5 V at slow_cold, 12 mA needed} 180 -75 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 30 0 1 {name=p1 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 180 0 0 0 {name=p2 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 220 -30 0 1 {name=p3 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 220 0 0 1 {name=p4 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/cap_cmim.sym} 980 0 0 0 {name=CO1 model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
-T {C_out, 20 x 70.7u x 70.7u, 150 pF: fixed, a larger one lowers the 0.1 mA output pole; each unit under the 5625 um2 MIM limit (MIM.g)} 960 -75 0 0 0.15 0.15 {}
+T {C_out, 20 x 70.7u x 70.7u, 150 pF: fixed, a larger one lowers the 0.1 mA output pole. Each unit stays under the 5625 um2 of MIM.g} 960 -75 0 0 0.15 0.15 {}
 C {lab_pin.sym} 980 -30 0 0 {name=p9 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 980 30 0 0 {name=p10 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1240 0 0 0 {name=CO2 model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
