@@ -112,6 +112,7 @@ datasheet: layout
 	tclsh scripts/datasheet.tcl $(RUN) "$(RUN_NAME)" doc
 	$(PYTHON_EXE) -c "$$LAYOUT_IMAGE" build/layout/sample_core.gds doc/sample_core_layout.png 800 820
 	$(PYTHON_EXE) -c "$$LAYOUT_IMAGE" build/layout/clamp_amp.gds doc/clamp_amp_layout.png 1000 400
+	$(PYTHON_EXE) -c "$$LAYOUT_IMAGE" build/layout/pass_device.gds doc/pass_device_layout.png 1000 720
 
 clean:
 	rm -rf build spec

@@ -26,7 +26,7 @@ Block diagram
             dummies on RO and M, driven by the complement of S1 and S2
                                            |
                           VH --> (-)[error_amp]--PG--[pass PMOS]-- VOUT --+-- C_out 150 pF
-                        VOUT --> (+)   | Cc from PG to VOUT               +-- load
+                        VOUT --> (+)   | Cc from VOUT to COMP (inside)    +-- load
                                    [gate_clamp] --> PG (start-up only)
    [ldo_bias] constant-gm with start-up: bias for error_amp and clamp_amp
    CLK 50 MHz, RST_N --> [ldo_seq] --> SMP, HOLD, BYP, CLMP --> buffers --> [level_shift] x4
@@ -36,8 +36,10 @@ alpha, about 1e-3, of the difference between VSCALE and VH. Between pulses the c
 holds the switches' middle node M at VH through S3, so S2 sees no voltage and leaks nothing. The
 filter's time constant is about T / alpha: 1.43 to 3.23 ms over the corners in the model bench's
 step runs of the extracted core (the block parameter table below), which puts its corner near 50
-to 110 Hz. The error amplifier follows VH at unity gain with a Miller-compensated PMOS
-pass device and the 150 pF on-chip output capacitor.
+to 110 Hz. The error amplifier follows VH at unity gain and drives a PMOS pass device with the
+150 pF on-chip output capacitor. Its compensation capacitor runs from VOUT into the source of
+the cascode under the pass gate, so the pass gate carries no capacitance to VOUT and follows the
+rail by itself, which gives the rejection of the curves below.
 
 Pins
 ----
@@ -129,8 +131,9 @@ tt, or the median of the tt values where a row runs at several references or see
 Status column is signoff's verdict in that run. Stretch rows are printed and gate nothing.
 
 The From column says what each figure is simulated on. "schematic, extracted core" is the whole
-circuit or a block bench with sample_core and clamp_amp as their extracted layouts (capacitance
-only) and the other blocks as schematics with estimated wire loads. "extracted layout" rows run
+circuit or a block bench with sample_core, clamp_amp and pass_device as their extracted layouts
+(capacitance only, with the pass device's straps as hand-computed resistances) and the other
+blocks as schematics with estimated wire loads. "extracted layout" rows run
 the drawn blocks alone. "model" rows come from the real-number model (model/ldo_model.sv) in
 Icarus, whose parameters the model bench takes at the same corner from runs of the extracted
 core and of the regulation loop.
@@ -152,19 +155,20 @@ Typical curves
 .. figure:: plots/load_step.png
 
    Load steps from 0.1 to 10 mA and back with 1 us edges at the three corners (load_step bench,
-   schematic with the extracted core). At the start of the rising edge VOUT first spikes up, by
-   as much as 44 mV at fast_hot, before its dip; the undershoot row judges the dip and the overshoot row the
-   peak after the falling edge, and no row judges this first spike.
+   schematic with the extracted core). The undershoot row judges the dip of the rising edge, the
+   overshoot row the peak of the falling edge, load_kick any move against an edge's direction and
+   load_settle what is left 5 us after each edge.
 
 .. figure:: plots/loop.png
 
-   Loop gain and phase at tt, at 0.1 and 10 mA, broken at the error amplifier's input (loop
-   bench, schematic).
+   Loop gain and phase at tt, at 0.1 and 10 mA, broken at the error amplifier's + input with Cc
+   left on VOUT, with the phase margin at the crossover and the gain margin at -180 deg marked
+   (loop bench, schematic with the extracted power stage).
 
 .. figure:: plots/psr.png
 
-   Rail to VOUT rejection in the hold state at the three corners and both loads (psr bench,
-   schematic with the extracted core).
+   Rail to VOUT rejection in the hold state from 1 kHz to 10 MHz at the three corners and both
+   loads (psr bench, schematic with the extracted core).
 
 .. figure:: plots/noise.png
 
@@ -179,10 +183,14 @@ Typical curves
 Layout
 ------
 
-sample_core (56,911 um2, its drawn bounding box) holds S1, S2, S3, the dummies and the bypass PMOS in one n-well on CLO
-with guard rings, C_hold as a 7 x 7 cmim array and the 2.5 pF on VSCALE beside it. clamp_amp
-(3,865 um2, drawn) has its input pair and mirror in a D A B B A D row with dummies and a substrate ring.
-Both have no DRC errors in the kit's KLayout deck and match LVS. The other blocks are not drawn.
+sample_core (56,911 um2, its drawn bounding box) holds S1, S2, S3, the dummies and the bypass
+PMOS in one n-well on CLO with guard rings, C_hold as a 7 x 7 cmim array and the 2.5 pF on VSCALE
+beside it. clamp_amp (3,865 um2, drawn) has its input pair and mirror in a D A B B A D row with
+dummies and a substrate ring. pass_device (118,968 um2, drawn) is the pass PMOS as one column of
+eight 250 um fingers inside n-well and substrate rings, beside C_out as 5 x 4 cmim units, with
+TopMetal straps of 0.072 ohm (VIN) and 0.12 ohm (VOUT) at 100 C. The three drawn blocks take
+179,744 um2. Each has no DRC errors in the kit's KLayout deck and matches LVS. error_amp,
+gate_clamp, ldo_bias, level_shift and trim_divider are not drawn yet.
 
 .. figure:: sample_core_layout.png
 
@@ -191,6 +199,10 @@ Both have no DRC errors in the kit's KLayout deck and match LVS. The other block
 .. figure:: clamp_amp_layout.png
 
    clamp_amp, from layout/clamp_amp.tcl.
+
+.. figure:: pass_device_layout.png
+
+   pass_device, from layout/pass_device.tcl.
 
 The sequencer goes through the stock OpenROAD flow on sg13g2_stdcell at 50 MHz, with slow and fast
 Liberty corners and a 5% derate (flow/); the flow rows of the table give its worst slack and its

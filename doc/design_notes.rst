@@ -4,7 +4,9 @@ Design notes
 Every failure met while the design was brought up, with its cause and the fix. Figures come from
 ``signoff sim`` at tt unless a corner is named. Notes from before the core was drawn use the
 schematic throughout. The Layout notes, the crossings and the bench notes that name the drawn core
-use the extracted sample_core and clamp_amp, with every other block on its schematic.
+use the extracted sample_core and clamp_amp, with every other block on its schematic. The notes
+on attempt 4 of the supply rejection work use the schematic pass device until it was drawn; the
+figures after that, and the pass_device notes under Layout, use its extraction.
 
 Circuit
 -------
@@ -227,6 +229,29 @@ Whole circuit with the extracted core at fast_hot
    the extracted core was in. Removing any one class of coupling capacitance did not cure it, only
    thinning them all. With the 2 ns bridge edges (see below) it runs to its end at a 10 ns or 50 ns
    maximum step.
+
+Output capacitor units over the MIM area limit
+   Symptom: the first pass_device drew C_out as 16 units of 79 x 79 um and failed MIM.g in the
+   kit's DRC deck. Cause: a 79 um unit is 6,241 um2, over the 5,625 um2 that one MIM device may
+   have. Fix: 20 units of 70.7 um (150.18 pF against 149.99 pF), one generator array of 5 x 4.
+
+Pass device fingers cut short by a rule that does not apply
+   Symptom: the first drawing had 64 fingers of 31.25 um, on the belief that the latch-up rule
+   LU.a caps a finger's width. It passed sign-off, but it extracts as 64 PSP devices. Cause: Magic
+   extracts each finger of a generator device as one device and nothing merges them, and LU.a
+   binds only wide rows, while a single column has its well ties close to every point. Fix: 8
+   fingers of 250 um, as tall as the C_out array, with both gate ends contacted (about 0.2 ns of
+   gate time constant a finger). It extracts as 8 devices and 20 capacitors.
+
+Strap resistance in Magic's network
+   In the rc extraction of pass_device each strap reads 0.68 ohm, against 0.072 ohm (VIN) and
+   0.12 ohm (VOUT) hand-computed at 100 C from the sheet and cut resistances of the kit's process
+   specification. Magic joins each finger's source and drain at one point mid-finger, behind about
+   0.9 ohm of contact resistance, which the 48 stripes do not have. The block's own row
+   (pass_drop) keeps the rc network, so it reads high: 270.7 mV at slow_cold against 219.4 mV on
+   the schematic, limit 420 mV. The whole circuit takes the capacitance extraction and the
+   hand-computed straps (spice/ldo_analog.spice). Not mended; the row holds with the pessimistic
+   figure.
 
 Simulation and benches
 ----------------------
@@ -724,6 +749,13 @@ that run match the table above, and the bench took 67 to 101 s a corner there.
 Supply rejection
 ----------------
 
+The design now carries Cc from VOUT to COMP with a current buffer at four times the input current
+and no detectors (attempt 4 at the end of this section). In the clean-clone CI run at 35632c8 the
+rejection at 100 kHz is 40.8 dB worst (slow_cold) and 23.5 dB at 1 MHz, the phase margin 86.2 deg
+and the gain margin 16.2 dB worst over six seeds at every corner, and the loop gain stays at
+-12.2 dB or lower beyond four times the crossover. The undershoot is 33.2 mV and the overshoot
+28.2 mV (fast_hot). The notes below keep the earlier attempts in their order.
+
 The pass device turns any difference between VIN and PG into output current, so for VOUT to stay
 put PG must follow the rail. It does (PG/VIN had a magnitude of 1.016 at
 100 kHz, tt, 0.1 mA), but with Cc from PG to VOUT nearly every volt of rail on PG also appeared
@@ -802,8 +834,8 @@ clamp_amp):
 
 Attempt 2 met every row that its own single-bench runs covered, each at the corners below with
 the same command (tag a2), and was merged. The CI run on it then failed, and it was taken out
-again (see the note below the tables). The design stands with Cc on PG, and psr_100k is missed as
-before. Before, in the table, are the figures of the earlier CI run.
+again (see the note below the tables), and Cc went back on PG until attempt 4. Before, in the
+table, are the figures of the CI run on the design with Cc on PG.
 
 .. list-table::
    :header-rows: 1
@@ -979,6 +1011,12 @@ then confirming), at the corner named:
      - slow_cold
      - 363 / 707 kHz, PM 89 / 90 deg, gm8/gm2 4.5
      - 38.4 dB; undershoot 36.4 mV, overshoot 33.2 mV, dip 6.0 mV
+
+The output noise rose from 23.1 to 38.5 uVrms worst (fast_hot, CI run at 35632c8), still within
+the stretch row's 60 uVrms. The folding sources and the bottom mirror now carry five and four times
+an input device's current, and their noise current reaches the output through gm_input alone,
+which did not grow. The quiescent current stayed at 56.5 uA at tt, because the detectors' standing
+current went with them.
 
 More Cc made the droop response faster (the path through COMP) but left PG rising past its
 light-load value at the end of the release edge, which dipped VOUT by up to 20 mV below the 10 mA

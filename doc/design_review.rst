@@ -227,3 +227,77 @@ marked schematic.
        notes). The string stays 18 um wide, now with 10.35 um units for the head rule:
        131,472 um2.
      - ``divider_area`` at every corner, open in signoff/pending.
+
+Review of the third-step plan
+-----------------------------
+
+The plan to move Cc off PG and to draw the power stage was read against the landed schematics, the
+design notes of the first trial of Cc on COMP and its figures, by reading and hand calculation. A
+new user's reading of the project added V1 to V3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - With Cc on COMP the loop gain levels off above gm8/(2 pi Cc) at gm1/gm8, near 0 dB while the
+       cascode M8 carries the input device's current. The current buffer's pole pair peaks on that
+       level, which matches the trial's -3 dB at 3.6 and 21 MHz and its oscillation at 10 mA.
+     - high
+     - M8 carries four times the input device's current at four times the width: gm8/gm2 is 4.3
+       to 4.5 at both loads and every corner. The detectors that drove the trial into its limit
+       cycle are gone.
+     - ``loop`` prints both gm's and their ratio (buffer_gm_ratio, at least 3.2), and the level
+       beyond four times the crossover (loop_level, loop_level_seeds: six seeds at every corner).
+   * - U2
+     - loop.sp took the phase at the first falling 0 dB crossing, so a loop that rises back over
+       0 dB and falls again past -180 deg printed a healthy margin, and no gain margin was printed.
+     - high
+     - scripts/loop.tcl reads both sweeps, finds every 0 dB crossing, takes the phase margin at the
+       last one and the gain margin at every -180 deg crossing, and voids both margins when the
+       gain crosses 0 dB more than once. Its tests use Bode data of known poles.
+     - ``loop`` (phase_margin, gain_margin, loop_crossings and the seeded rows). On the trial
+       design with seed 5 it reads loop_level -2.96 dB and fails (design notes).
+   * - U3
+     - Extraction is capacitance only, so no run saw the VIN and VOUT straps of the power stage.
+     - high
+     - The straps are sized by drop, 0.072 and 0.12 ohm at 100 C, hand-computed in
+       layout/pass_device.tcl and entered in spice/ldo_analog.spice as wire estimates, with VOUT
+       sensed at the load end. pass_drop runs the drawn block with Magic's resistance network.
+     - ``load_step`` at every corner; ``pass_drop`` (signoff/pass_device.toml).
+   * - U4
+     - Cc drawn in pass_device would put COMP, a node inside error_amp, on a route between blocks
+       with no wire estimate.
+     - medium
+     - Cc is inside error_amp, from VOUT to COMP beside M8, so COMP stays inside one leaf.
+     - ``loop`` at 10 mA; the drawn error_amp of the next step keeps Cc beside M8.
+   * - U5
+     - Seeded loop and load-step runs and a pass device of 200 extracted fingers add to a CI run
+       that already took 900 to 1500 s.
+     - medium
+     - Loop seeds at every corner (.ac), load-step seeds at tt only. The pass device is 8 fingers
+       of 250 um, so it extracts as 8 devices.
+     - CI's own time, printed by .ci/run.
+   * - V1
+     - ``make datasheet`` with no run emptied the committed table before it failed.
+     - medium
+     - scripts/datasheet.tcl checks every file of the run first, writes to temporary files and
+       renames them only when all are written, and says how to make a run.
+     - tests/test_datasheet.tcl.
+   * - V2
+     - No ``make help``, and no way in the README to run one bench at one corner.
+     - low
+     - ``make help``; the README's "Running one bench" gives the command, the bench and corner
+       names, times, where results land and the units of what ``make regulate`` prints.
+     - none needed
+   * - V3
+     - The README's results named no run and stated no verdict.
+     - low
+     - The README names the clean-clone CI run behind its table (commit, date, time) and its
+       verdict and open items beside it.
+     - none needed

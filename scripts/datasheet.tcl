@@ -8,7 +8,7 @@ source [file join [file dirname [file normalize [info script]]] divider_area.tcl
 namespace eval datasheet {
     variable project [file dirname [file dirname [file normalize [info script]]]]
     # configurations whose rows the datasheet lists, with the run folder each leaves
-    variable configs {pocketldo clamp_amp sample_core}
+    variable configs {pocketldo clamp_amp sample_core pass_device}
     variable corners {tt slow_cold fast_hot}
     # file suffix of each load and its text in mA
     variable loads {0.1m 0.1 10m 10}
@@ -17,7 +17,7 @@ namespace eval datasheet {
     # outputs written so far as TARGET.tmp
     variable staged {}
     variable how_to_run "A run is left in build/signoff by .ci/run, or by `signoff run signoff/pocketldo.toml`\
-        followed by the same on signoff/clamp_amp.toml and signoff/sample_core.toml\
+        followed by the same on signoff/clamp_amp.toml, signoff/sample_core.toml and signoff/pass_device.toml\
         (make datasheet RUN=FOLDER reads one elsewhere)."
 }
 
@@ -368,7 +368,9 @@ proc datasheet::data_file {path {columns 2} {span {}}} {
         lassign $span low high
         set first [lindex [regexp -inline {\S+} [lindex $lines 0]] 0]
         set last [lindex [regexp -inline {\S+} [lindex $lines end]] 0]
-        if {$first > $low + 1e-3 * abs($low) || $last < $high - 1e-3 * abs($high)} {
+        # A transient's first point lies just after 0, so a span from 0 gets a share of its width.
+        set slack_low [expr {$low == 0 ? 1e-6 * $high : 1e-3 * abs($low)}]
+        if {$first > $low + $slack_low || $last < $high - 1e-3 * abs($high)} {
             error "$path runs from $first to $last, which does not cover $low to $high"
         }
     }

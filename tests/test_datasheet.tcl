@@ -85,7 +85,7 @@ proc datasheet_outputs {folder} {
 test datasheet-run-complete {the synthetic run holds every file the datasheet reads} -body {
     datasheet::check_run [datasheet_case run]
     llength [datasheet::run_files [datasheet_case run]]
-} -result 35
+} -result 37
 
 test datasheet-run-none {no run fails, says how to make one and leaves the table alone} -setup {
     set folder [datasheet_scratch]
@@ -160,6 +160,14 @@ test datasheet-data-span {the new psr sweep covers 1 kHz to 10 MHz} -body {
 test datasheet-data-short {a sweep that stops at 1 MHz fails} -body {
     datasheet::data_file [datasheet_case psr_to_1meg.txt] 2 {1e3 1e7}
 } -returnCodes error -match glob -result {*does not cover 1e3 to 1e7}
+
+test datasheet-data-zero-start {a transient whose first point lies just after 0 covers a span from 0} -body {
+    file tail [datasheet::data_file [datasheet_case step_from_zero.txt] 2 {0 4.7e-5}]
+} -result step_from_zero.txt
+
+test datasheet-data-late-start {a transient that starts 1 us late fails} -body {
+    datasheet::data_file [datasheet_case step_late.txt] 2 {0 4.7e-5}
+} -returnCodes error -match glob -result {*does not cover 0 to 4.7e-5}
 
 test datasheet-data-columns {a file with too few columns fails} -body {
     datasheet::data_file [datasheet_case run/pocketldo/spec/psr/tt/psr_0.1m.txt] 4

@@ -17,7 +17,7 @@ the filter, its noise is filtered too.
           dummies on RO and M, driven by the complement of S1 and S2
                                          |
                         VH --> (-)[error_amp]--PG--[pass PMOS]-- VOUT --+-- C_out 150 pF
-                      VOUT --> (+)   | Cc from PG to VOUT               +-- load
+                      VOUT --> (+)   | Cc from VOUT to COMP (inside)    +-- load
                                  [gate_clamp] --> PG (start-up only)
  [ldo_bias] constant-gm with start-up: bias for error_amp and clamp_amp
  CLK 50 MHz, RST_N --> [ldo_seq] (SystemVerilog, VDDL) --> SMP, HOLD, BYP, CLMP
@@ -30,10 +30,25 @@ middle node M at VH, so S2 sees no voltage and leaks nothing. Every 2.56 us, S1 
 effective filter time constant of a few milliseconds. At start-up the bypass switch holds VH at
 VSCALE and the gate clamp limits the pass current until the sequencer releases them.
 
+The error amplifier is a folded cascode whose compensation capacitor runs from VOUT into COMP, the
+source of the NMOS cascode under the pass gate PG (Ahuja compensation). PG then carries only the
+pass gate and follows the rail by itself, so the rail reaches VOUT about 40 dB down at 100 kHz
+instead of through the loop gain alone. The cascode runs at four times the input device's
+current, so the loop gain stays below -12 dB beyond four times its crossover, and the load steps
+need no slew help on PG.
+
 ## Results
 
-Every figure below comes from `signoff run` inside `.ci/run` on a clean clone. sample_core and
-clamp_amp are simulated as their extracted layouts (capacitance only) in every row, and every other
+The figures below come from one run of `.ci/run` on a clean clone of commit 35632c8, on
+2026-12-23, which took 871 s on 8 cores (`signoff run signoff/pocketldo.toml` 790 s of that, its
+planted faults 79 s). Its verdicts: signoff/clamp_amp.toml, signoff/sample_core.toml and
+signoff/pass_device.toml end SIGNOFF PASS, and signoff/pocketldo.toml ends SIGNOFF OPEN, because
+its one failing row, divider_area, is on the list of open items (signoff/pending). That list also
+holds the CPU budget of the plan, two rows on Magic's extraction and the five blocks not drawn
+yet. No release can be cut while it does.
+
+sample_core, clamp_amp and pass_device are simulated as their extracted layouts (capacitance
+only) in every row, with the pass device's straps as hand-computed resistances, and every other
 block as its schematic with estimated wire loads. signoff labels such a mixed run "on the
 schematic" because some cells are not drawn yet. Each figure is the worst over the tt, slow_cold
 and fast_hot corners unless a row names fewer, and over the fixed mismatch seeds where a row has
@@ -41,61 +56,74 @@ them.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| function_typ: untrimmed VOUT error at code 16 | at most 12 mV | 1.03 mV | tt |
-| function: the same at every corner | at most 30 mV | 1.63 mV | fast_hot |
-| vout_trimmed: VOUT error after trim, reference at -1% and +1% | at most 6 mV | 1.81 mV | slow_cold, VREF 1.3635 V |
-| vout_trimmed_mismatch: the same with 6 seeds at tt | at most 6 mV | 1.48 mV | seed 1, VREF 1.3635 V |
-| untrimmed_spread (stretch) | at most 30 mV | 13.3 mV | fast_hot, VREF 1.3635 V |
+| function_typ: untrimmed VOUT error at code 16 | at most 12 mV | 1.45 mV | tt |
+| function: the same at every corner | at most 30 mV | 3.87 mV | fast_hot |
+| vout_trimmed: VOUT error after trim, reference at -1% and +1% | at most 6 mV | 2.03 mV | fast_hot, VREF 1.3635 V |
+| vout_trimmed_mismatch: the same with 6 seeds at tt | at most 6 mV | 1.89 mV | seed 3, VREF 1.3635 V |
+| untrimmed_spread (stretch) | at most 30 mV | 13.8 mV | fast_hot, VREF 1.3635 V |
 | trim_range, 6 seeds | at least 2.5% | 2.528% | slow_cold, seed 6 |
 | trim_step, 6 seeds | at most 2 mV | 1.966 mV | fast_hot, seed 1 |
 | tone_rejection: 2 kHz on VREF at VOUT, on the model | at least 20 dB | 26.19 dB | fast_hot |
-| ripple at the sampling rate | at most 0.5 mV | 0.005 mV | tt |
-| undershoot, 0.1 to 10 mA in 1 us | at most 80 mV | 74.1 mV | fast_hot |
-| phase_margin, 0.1 and 10 mA | at least 45 deg | 66.8 deg | fast_hot |
-| startup, 10 us rail ramp to within 1% | at most 50 us | 17.5 us | slow_cold |
-| quiescent current at 0.1 mA | at most 120 uA | 56.0 uA | tt |
-| psr_100k (stretch), hold state | at least 25 dB | 12.7 dB, missed | slow_cold |
-| noise (stretch), .noise of the hold state plus kT/C, an estimate | at most 60 uVrms | 23.1 uVrms | fast_hot |
+| ripple at the sampling rate | at most 0.5 mV | 0.005 mV | fast_hot |
+| undershoot, 0.1 to 10 mA in 1 us | at most 80 mV | 33.2 mV | fast_hot |
+| phase_margin, 0.1 and 10 mA | at least 45 deg | 86.3 deg | fast_hot |
+| startup, 10 us rail ramp to within 1% | at most 50 us | 15.7 us | slow_cold |
+| quiescent current at 0.1 mA | at most 120 uA | 56.5 uA | tt |
+| psr_100k (stretch), hold state | at least 25 dB | 40.8 dB | slow_cold |
+| noise (stretch), .noise of the hold state plus kT/C, an estimate | at most 60 uVrms | 38.5 uVrms | fast_hot |
 | model_tau: model against the switched extracted filter | at most 10% | 0.81% | fast_hot |
 | clamp_phase_margin | at least 45 deg | 80.9 deg | fast_hot |
 | bias_startup | at most 50 us | 9.25 us | slow_cold |
 | logic_bench, logic_reset (Icarus) | 0 | 0, 0 | no corners |
 | flow_slack, flow_violations (routed, slow and fast Liberty, 5% derate) | at least 0 ns, 0 | 0.171 ns, 0 | hold at the fast corner |
 
-The project's own rows, from the design review:
+The project's own rows, from the design reviews:
 
 | row | limit | worst | where |
 |---|---|---|---|
 | hold_offset_charge: settled VH - VSCALE | within 1.65 mV | -0.59 mV | slow_cold |
 | hold_offset_clamp_low, clamp offset forced to -6 mV | within 3.65 mV | -1.31 mV | slow_cold |
 | hold_offset_clamp_high, +6 mV | within 3.65 mV | +0.24 mV | fast_hot |
+| clamp_offset: the drawn clamp's offset, 30 seeds at tt | within 6 mV | -4.07 mV | seed 27 |
 | hold_gap_open, hold_gap_close | at least 5 ns | 19.9, 19.8 ns | slow_cold |
 | shift_delay, shift_width | at most 5 ns, 5% | 1.47 ns, 1.22% | slow_cold, fast_hot |
 | shift_ramp | 1 | 1 | every corner |
-| overshoot, 10 to 0.1 mA in 1 us | at most 120 mV | 98.3 mV | fast_hot |
-| ea_load_offset, 30 seeds | at most 2 mV | 0.83 mV | tt, seed 14 |
-| clamp_engaged: VOUT error at 10 mA with the gate clamp on | at most 12 mV | 0.52 mV | slow_cold |
+| overshoot, 10 to 0.1 mA in 1 us | at most 60 mV | 28.2 mV | fast_hot |
+| load_kick: VOUT against an edge's direction | at most 10 mV | 6.0 mV | slow_cold |
+| load_settle: from 5 us after each edge | at most 5 mV | 0.001 mV | tt |
+| undershoot, overshoot, load_kick, load_settle, 6 seeds at tt | 80, 60, 10, 5 mV | 30.2, 26.2, 6.5, 0.001 mV | seeds 1, 5, 1, 1 |
+| gain_margin, 0.1 and 10 mA | at least 10 dB | 16.6 dB | tt, 10 mA |
+| loop_level: largest loop gain beyond 4 x crossover | at most -10 dB | -12.2 dB | slow_cold |
+| loop_crossings | 1 | 1 | every corner |
+| buffer_gm_ratio: gm of the cascode under PG over the input device's | at least 3.2 | 4.27 | slow_cold |
+| phase_margin, gain_margin, loop_level, 6 seeds at every corner | 45 deg, 10 dB, -10 dB | 86.2 deg, 16.2 dB, -12.2 dB | fast_hot, tt, slow_cold |
+| rail_rejection: psr_100k held as a project row | at least 25 dB | 40.8 dB | slow_cold |
+| ea_load_offset, 30 seeds | at most 2 mV | 1.60 mV | tt, seed 7 |
+| clamp_engaged: VOUT error at 10 mA with the gate clamp on | at most 12 mV | 1.18 mV | fast_hot |
 | divider_area: the divider's rppd bodies | at most 30,000 um2 | 131,472 um2, missed | every corner |
 | divider_heads: head share of the worst divider section | at most 3% | 2.95% | fast_hot |
 | clamp_amp_phase_margin (signoff/clamp_amp.toml, drawn clamp alone) | at least 45 deg | 80.8 deg | fast_hot |
 | hold_offset_core (signoff/sample_core.toml, drawn core and clamp) | within 1.65 mV | -0.97 mV | slow_cold |
+| pass_drop (signoff/pass_device.toml, drawn power stage with Magic's resistance network) | at most 420 mV | 270.7 mV | slow_cold |
 
-Both drawn cells have zero DRC errors in the kit's KLayout deck and match LVS. Four planted faults
-are caught in CI: a level-shifter latch sized four times too strong (shift_width, 10.5% at
-slow_cold), C_hold drawn three units wide instead of seven (tone_rejection, 18.9 dB at fast_hot,
-through the model's block runs), a clamp-amplifier finger whose gate contact lands on the wrong
-track (LVS), and the sequencer's hold window taken from the counts after the edge (logic_bench, 54
-failures). What is not met is listed in signoff/pending: divider_area (review case T11, which the
-head rule and the start-up settling keep out of reach under the plan's same-width rule), the
-psr_100k stretch row, the plan's CPU budget and two rows on Magic's extraction. The four crossings
-of the ranges that the corners leave out were run once with `make crossings` and are recorded in
-doc/design_notes.rst.
+The rejection at 1 MHz, printed and judged by no row, is 23.5 dB worst (slow_cold). The loop
+crosses over at 342 to 524 kHz at 0.1 mA and 685 kHz to 1.0 MHz at 10 mA.
 
-CI took 1506 s (25 minutes) on 8 cores for the figures above, of which `signoff run
-signoff/pocketldo.toml` took 1437 s, its planted faults 102 s of that. The datasheet
-(doc/datasheet.rst) lists every row with its least, typical and greatest value. It was made from
-the clean-clone CI run before (1492 s), whose values.csv is the same as this run's, figure for
-figure.
+The three drawn cells have zero DRC errors in the kit's KLayout deck and match LVS. Five planted
+faults are caught in CI:
+
+| fault (tests/faults/) | slip | caught by |
+|---|---|---|
+| level_shift_strong_latch | level-shifter latch sized four times too strong | shift_width, 10.5% at slow_cold |
+| hold_cap_columns | C_hold drawn three units wide instead of seven | tone_rejection through the model's block runs, 18.9 dB at fast_hot |
+| clamp_amp_pair_gate | a clamp-amplifier finger's gate contact on the wrong track | LVS |
+| ldo_seq_hold_window | the sequencer's hold window taken from the counts after the edge | logic_bench, 54 failures |
+| cc_on_pass_gate | the compensation capacitor back on PG | rail_rejection, 10.8 dB at slow_cold |
+
+The four crossings of the ranges that the corners leave out were last run with `make crossings`
+on the design with Cc on PG; that record is in doc/design_notes.rst and was not repeated on this
+design. The datasheet (doc/datasheet.rst) lists every row with its least, typical and greatest
+value, made from the same run.
 
 ## Ports and operating rules
 
@@ -162,13 +190,13 @@ sign-off", since only `signoff run` signs off.
 
 | bench | configuration | what it simulates | time at one corner |
 |---|---|---|---|
-| regulate | pocketldo | whole circuit at code 16, 0.1 then 10 mA in one 87 us transient | 175 s at tt, 185 s at slow_cold |
-| trim | pocketldo | the tester's trim procedure, two whole-circuit transients | 5 to 6.5 minutes |
-| load_step | pocketldo | 0.1 to 10 mA and back with 1 us edges | 61 s at fast_hot |
-| startup | pocketldo | 10 us rail ramp, RST_N rising at 0 or 10 us, both loads (four transients) | 75 s a transient at tt |
+| regulate | pocketldo | whole circuit at code 16, 0.1 then 10 mA in one 87 us transient | 95 to 98 s |
+| trim | pocketldo | the tester's trim procedure, two whole-circuit transients | about 3 minutes |
+| load_step | pocketldo | 0.1 to 10 mA and back with 1 us edges | 36 to 47 s |
+| startup | pocketldo | 10 us rail ramp, RST_N rising at 0 or 10 us, both loads (four transients) | about 150 s |
 | psr | pocketldo | rail to VOUT rejection in the hold state | 8 s |
 | noise | pocketldo | output noise of the hold state | 8 s |
-| model | pocketldo | block runs of the extracted filter and loop, then the real-number model | 88 s at tt |
+| model | pocketldo | block runs of the extracted filter and loop, then the real-number model | 43 to 69 s |
 | divider | pocketldo | trim divider with its load, all 32 codes | 14 s |
 | divider_heads | pocketldo | rppd head share of each divider section | under 1 s |
 | loop | pocketldo | regulation loop gain, broken at the error amplifier | 3 s |
@@ -176,18 +204,19 @@ sign-off", since only `signoff run` signs off.
 | clamp_engaged | pocketldo | regulation at 10 mA with the gate clamp on | 10 s |
 | clamp_loop | pocketldo | clamp_amp in its unity-gain loop, hold state | 2 s |
 | bias_start | pocketldo | bias start-up on a 10 us rail ramp | 1 s |
-| hold_offset | pocketldo | settled hold offset of the sampled filter through the real gate drive | 110 s |
+| hold_offset | pocketldo | settled hold offset of the sampled filter through the real gate drive | 126 to 190 s |
 | shift_gap | pocketldo | gaps between the S3 and S1/S2 gates through the level shifters | 12 s |
 | logic | pocketldo | ldo_seq in Icarus (no corners) | under 1 s |
 | flow | pocketldo | ldo_seq through the OpenROAD flow (no corners) | about 90 s |
 | clamp_amp_loop | clamp_amp | drawn clamp alone in its unity-gain loop | 1 s |
 | hold_core | sample_core | drawn core and clamp, settled hold offset | 18 s |
-| pass_drop | pass_device | VIN to VOUT drop at 12 mA with PG at 0.5 V | not recorded |
+| pass_drop | pass_device | VIN to VOUT drop at 12 mA with PG at 0.5 V | 1 s |
 
-The times of regulate, trim, load_step, startup, model and flow are those recorded in
-doc/design_notes.rst, most of them with other runs on the machine. The others were measured at tt
-on 8 cores at a load of 1 to 3, with `signoff sim signoff/pocketldo.toml BENCH --corner tt
---samples 0 --out DIR` (clamp_amp_loop and hold_core with their own configurations).
+The times of regulate, trim, load_step, startup, model and hold_offset are those of the
+clean-clone CI run at 35632c8 (run folders' file times, eight runs sharing 8 cores), and the flow's
+is from doc/design_notes.rst. The others were measured at tt on 8 cores at a load of 1 to 3, with
+`signoff sim signoff/pocketldo.toml BENCH --corner tt --samples 0 --out DIR` (clamp_amp_loop,
+hold_core and pass_drop with their own configurations).
 
 The three corners are defined in every signoff/*.limits.toml:
 
@@ -229,21 +258,29 @@ scripts/measure.tcl works out from them:
 | hold_offset_mv | mV | settled VH - VSCALE |
 | settle_remaining_mv | mV | what VOUT still moves at 0.1 mA before it settles |
 
-## Drawn core
+## Drawn blocks
 
-sample_core and clamp_amp are drawn by one Magic script each (layout/), with the kit's device
-generators. `make layout` writes their GDS into build/layout, where a short KLayout step adds the
-EXTBlock and nSD layers that Magic leaves off rhigh and rppd. Each has an analog configuration
-(signoff/sample_core.toml, signoff/clamp_amp.toml) with DRC, LVS, extraction and one row on the
-block, and signoff/pocketldo.toml simulates their extracted netlists in every row.
+sample_core, clamp_amp and pass_device are drawn by one Magic script each (layout/), with the
+kit's device generators. `make layout` writes their GDS into build/layout, where a short KLayout
+step adds the EXTBlock and nSD layers that Magic leaves off rhigh and rppd. Each has an analog
+configuration (signoff/sample_core.toml, signoff/clamp_amp.toml, signoff/pass_device.toml) with
+DRC, LVS, extraction and one row on the block, and signoff/pocketldo.toml simulates their
+extracted netlists in every row. error_amp, gate_clamp, ldo_bias, level_shift and trim_divider
+are still schematics with estimated wire loads, and so are the sequencer's sg13g2_buf_2 buffers.
 
 | cell | contents | area (drawn bounding box) |
 |---|---|---|
 | sample_core | S1, S2, S3, dummies and bypass PMOS in one n-well on CLO with guard rings; C_hold as a 7 x 7 cmim array, the 2.5 pF on VSCALE beside it; rhigh reached at both ends | 56,911 um2 |
 | clamp_amp | input pair and PMOS mirror as D A B B A D with dummies, tail split around its bias device, substrate ring, 36 x 36 um cmim | 3,865 um2 |
+| pass_device | pass PMOS as one column of 8 fingers of 250 um (8 extracted devices), n-well and substrate rings; C_out as 5 x 4 cmim units of 70.7 um; VIN and VOUT straps of TopMetal1 and TopMetal2, 0.072 and 0.12 ohm at 100 C | 118,968 um2 |
+| total | | 179,744 um2 |
+
+Extraction is capacitance only, so the pass device's straps enter spice/ldo_analog.spice as
+hand-computed resistances, and VOUT is sensed and loaded at the far end of its strap.
 
 ![sample_core](doc/sample_core_layout.png)
 ![clamp_amp](doc/clamp_amp_layout.png)
+![pass_device](doc/pass_device_layout.png)
 
 ## Model and datasheet
 
