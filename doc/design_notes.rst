@@ -253,6 +253,12 @@ Strap resistance in Magic's network
    hand-computed straps (spice/ldo_analog.spice). Not mended; the row holds with the pessimistic
    figure.
 
+Offset of the drawn clamp
+   The hold_offset_clamp rows force the clamp's offset to -6 and +6 mV, which assumes the drawn
+   clamp stays inside that. clamp_offset now judges it: CLO - VH of the extracted clamp in its
+   hold-state loop over 30 seeds at tt reads -4.07 to +0.70 mV, a mean of -1.49 mV and a sigma of
+   1.16 mV (CI run at 35632c8), within the 2 mV sigma of its budget.
+
 Simulation and benches
 ----------------------
 
@@ -470,6 +476,28 @@ step saved 10 to 13% and moved the settled offset by 0.03 mV, so regulate and tr
 startup with 20 ns, and hold_offset reads its drift after 12 pulses instead of 20 (-0.459 against
 -0.457 mV at tt), which brought CI from 1854 s to under 30 minutes. The 2 ns bridge edges cost
 about 4%.
+
+The crossings were run again on the recompensated loop. ``make crossings`` on the design of the
+clean-clone CI run at 35632c8 (Cc 11.2 pF, pass device extracted) ran every bench to its end but
+one, and met every row but two and divider_area:
+
+- load_kick read 11.3 mV at ff_wcs (limit 10 mV). It was mended with Cc 9.4 pF (Dip after the
+  release at ff_wcs, under Supply rejection).
+- trim at ff_hot_low with VREF 1.3635 V stopped with "timestep too small" at 5.55 us, at the first
+  sampling pulse of its code 9 run, on the node vtrim4#branch, so vout_trimmed and
+  untrimmed_spread had no figure there. The cause was not found.
+
+On the design with Cc 9.4 pF, trim, load_step, loop and psr were run again at the four crossings
+(``signoff sim crossings/crossings.toml trim load_step loop psr --corner
+ss_cold_high,ff_hot_low,ff_wcs,ss_bcs --samples 0``, 3.6 minutes). Every run went to its end,
+including both trim sessions at ff_hot_low, and every row was met: vout_trimmed 2.05 mV (ss_bcs),
+untrimmed_spread 14.0 mV, undershoot 36.1 mV and overshoot 38.2 mV (ff_hot_low), load_kick 4.6 mV
+(ff_wcs), phase margin 84.6 deg, gain margin 16.5 dB, loop_level -12.3 dB, rejection 41.9 dB at
+100 kHz. The other benches were not run again on 9.4 pF. On 11.2 pF they gave at the crossings:
+noise 39.6 uVrms (ff_wcs), quiescent current 76.6 uA (ff_hot_low), startup 16.1 us and
+hold_offset_charge -0.97 mV (ss_cold_high), model_tau 1.29% (ff_wcs), tone_rejection 26.1 dB
+(ff_hot_low) and clamp_engaged 1.07 mV (ff_wcs). The collapse in trim was not seen again, but
+nothing shows that its cause is gone. A collapse fails the run, so CI would show one.
 
 Sequencer flow
 --------------
@@ -965,7 +993,7 @@ passed the bench. No seed's small-signal loop crossed 0 dB twice, so the crossin
 would not have caught it; the oscillation needs the detector's large-signal kick.
 
 Attempt 4: a current buffer four times the input, no detectors
-   Cc (2 x 61 x 61 um cmim, 11.2 pF) is inside error_amp, from VOUT to COMP beside M8. The folding
+   Cc (2 x 56 x 56 um cmim, 9.4 pF) is inside error_amp, from VOUT to COMP beside M8. The folding
    sources M3 and M4 carry five times an input device's current (5 x 20u/4u), so the NMOS cascodes
    M7 and M8 carry four times it, at 80u/1u in four fingers, which keeps them near weak inversion
    and gives gm8/gm2 = 4.3 to 4.5 at both loads and every corner (loop prints both gm's and the
@@ -1007,7 +1035,7 @@ then confirming), at the corner named:
      - slow_cold
      - 370 / 714 kHz, PM 89 / 90 deg, gm8/gm2 3.7
      - 38.8 dB; undershoot 39.7 mV, overshoot 37.9 mV, dip 2.4 mV
-   * - 2, 5, 80u, 11.2 pF (kept, before the cascode and mirror change below)
+   * - 2, 5, 80u, 11.2 pF (before the cascode, mirror and Cc changes below)
      - slow_cold
      - 363 / 707 kHz, PM 89 / 90 deg, gm8/gm2 4.5
      - 38.4 dB; undershoot 36.4 mV, overshoot 33.2 mV, dip 6.0 mV
@@ -1020,7 +1048,20 @@ current went with them.
 
 More Cc made the droop response faster (the path through COMP) but left PG rising past its
 light-load value at the end of the release edge, which dipped VOUT by up to 20 mV below the 10 mA
-level; less Cc removed the dip and raised the overshoot toward 60 mV. 11.2 pF sits between.
+level; less Cc removed the dip and raised the overshoot toward 60 mV. 11.2 pF was taken first,
+and 9.4 pF after the crossings (below).
+
+Dip after the release at ff_wcs
+   Symptom: ``make crossings`` on the design of the CI run at 35632c8 (Cc 11.2 pF) gave load_kick
+   11.3 mV at ff_wcs (limit 10 mV): after the release VOUT fell 11.3 mV below its 10 mA level
+   (kick_fall), against 6.0 mV worst at the sign-off corners. Cause: at the end of the release
+   edge PG runs past its light-load value and the pass device briefly supplies too little. The
+   wcs capacitors make Cc and C_out larger, which slows the loop's return. Fix: Cc 9.4 pF
+   (2 x 56 um). load_step at tt, slow_cold, fast_hot, ff_wcs and ss_cold_high then read kick 0 to
+   4.6 mV, overshoot 27.8 to 36.7 mV and undershoot 28.6 to 36.1 mV; with 8.1 pF the kick was at
+   most 1.1 mV but the overshoot 44 mV. The loop at every corner and six seeds kept 84.4 deg of
+   phase margin, 17.3 dB of gain margin and a level of -12.3 dB.
+
 
 Offset moving with load, attempt 4
    Symptom: ea_load_offset 1.73 mV at tt with no mismatch (limit 2 mV over 30 seeds; the design

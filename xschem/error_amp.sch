@@ -179,11 +179,11 @@ C {lab_pin.sym} 1000 630 0 1 {name=p109 sig_type=std_logic lab=COMP}
 C {lab_pin.sym} 960 660 0 0 {name=p110 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1000 690 0 1 {name=p111 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1000 660 0 1 {name=p112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1240 660 0 0 {name=CC1 model=cap_cmim w=61u l=61u m=1 spiceprefix=X}
-T {Cc, 2 x 61u x 61u, 11.2 pF, from VOUT to COMP beside M8: PG carries only the pass gate and follows VIN} 1220 585 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1240 660 0 0 {name=CC1 model=cap_cmim w=56u l=56u m=1 spiceprefix=X}
+T {Cc, 2 x 56u x 56u, 9.4 pF, from VOUT to COMP beside M8: PG carries only the pass gate and follows VIN. More Cc dips VOUT after a release, less raises the overshoot} 1220 585 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1240 630 0 0 {name=p113 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 1240 690 0 0 {name=p114 sig_type=std_logic lab=COMP}
-C {sg13g2_pr/cap_cmim.sym} 1500 660 0 0 {name=CC2 model=cap_cmim w=61u l=61u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 660 0 0 {name=CC2 model=cap_cmim w=56u l=56u m=1 spiceprefix=X}
 T {second half of Cc} 1480 585 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1500 630 0 0 {name=p115 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 1500 690 0 0 {name=p116 sig_type=std_logic lab=COMP}
