@@ -210,7 +210,7 @@ sign-off", since only `signoff run` signs off.
 | flow | pocketldo | ldo_seq through the OpenROAD flow (no corners) | about 90 s |
 | clamp_amp_loop | clamp_amp | drawn clamp alone in its unity-gain loop | 1 s |
 | hold_core | sample_core | drawn core and clamp, settled hold offset | 18 s |
-| pass_drop | pass_device | VIN to VOUT drop at 12 mA with PG at 0.5 V | 1 s |
+| pass_drop | pass_device | VIN to VOUT drop at 12 mA with PG at 0.5 V | 37 s, most of it the extraction of its resistance network |
 
 The times of regulate, trim, load_step, startup, model and hold_offset are those of the
 clean-clone CI run at 35632c8 (run folders' file times, eight runs sharing 8 cores), and the flow's
