@@ -4,7 +4,9 @@ pocketldo regulate: whole circuit at code 16, light then heavy load in one trans
 * The rail ramps from zero and the run starts with every node at zero, as the macro powers up.
 * The bypass releases at 33.7 us. Windows: light from 36 us over ten periods, heavy from 70 us,
 * drift reference from 79 us at a far code (the control lines repeat these times).
-.param t_ramp=2u t_reset=3u t_step=64u t_edge=1u t_code=78u
+* The load edge starts just after the sampling pulse at 64.43 us and ends before the next one: a
+* pulse inside the edge let ngspice reject a step that d_cosim had already taken (timestep collapse).
+.param t_ramp=2u t_reset=3u t_step=64.7u t_edge=1u t_code=78u
 .param trim_code=16 kick_code=31
 .param load_light=0.1m load_heavy=10m
 .include macro_fixture.spice

@@ -333,6 +333,20 @@ Timestep collapse at the first sequencer edge
    still appears a few times a run, where no output changes; the sequencer's windows stay exactly
    ten periods (25.600 us) apart.
 
+Timestep collapse inside the load edge of trim
+   Symptom: in the clean-clone CI run at f8c19c0 trim at fast_hot with VREF 1.3365 V stopped at
+   64.41 us of its code 21 run with "timestep too small" at the SMP level shifter's input gate,
+   so vout_trimmed had no figure and signoff failed. The same run repeated it exactly. Cause: the
+   0.1 to 10 mA edge ran from 64 to 65 us, across the sampling pulse at 64.43 us. With the loop's
+   fast response to the edge in progress, ngspice rejected the step that crossed the sequencer's
+   edge and backed up to 64.385 us, behind the edge that d_cosim had already taken ("XSPICE time is
+   behind vtime"), as in the collapse at the first sequencer edge above. Fix: the edge runs from
+   64.7 to 65.7 us, between two pulses. An edge at 62.2 us was tried first and corrupted the
+   settling term instead, because the light window's last gap sample lies half a period after
+   61.87 us, inside that edge (settle_remaining_mv -26.5 at tt). With 64.7 us the six trim runs at
+   the corners went to their ends, the failing one included, with the figures of CI run 35632c8
+   (vout_trimmed 2.03 mV, untrimmed_spread 13.8 mV worst).
+
 Settling term that only took three values
    ngspice's meas keeps seven significant digits, so VH itself is known to 1 uV and the drift of a
    window came out as 0 or 1 uV. Fix: the whole-circuit benches form VH - VSCALE in uV before meas,
@@ -496,8 +510,13 @@ untrimmed_spread 14.0 mV, undershoot 36.1 mV and overshoot 38.2 mV (ff_hot_low),
 100 kHz. The other benches were not run again on 9.4 pF. On 11.2 pF they gave at the crossings:
 noise 39.6 uVrms (ff_wcs), quiescent current 76.6 uA (ff_hot_low), startup 16.1 us and
 hold_offset_charge -0.97 mV (ss_cold_high), model_tau 1.29% (ff_wcs), tone_rejection 26.1 dB
-(ff_hot_low) and clamp_engaged 1.07 mV (ff_wcs). The collapse in trim was not seen again, but
-nothing shows that its cause is gone. A collapse fails the run, so CI would show one.
+(ff_hot_low) and clamp_engaged 1.07 mV (ff_wcs). The collapse in trim was not seen again there,
+but one of the same kind then stopped trim at fast_hot in CI (Timestep collapse inside the load
+edge of trim, under Simulation and benches). With the load edge moved to 64.7 us, trim and
+regulate ran to their ends at all four crossings (vout_trimmed 2.05 mV at ss_bcs,
+untrimmed_spread 14.0 mV at ff_wcs, function 3.53 mV at ff_hot_low), and so did trim's twelve
+mismatch runs at tt (vout_trimmed_mismatch 1.89 mV). A collapse fails the run, so CI would show
+another.
 
 Sequencer flow
 --------------
