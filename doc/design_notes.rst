@@ -796,12 +796,12 @@ that run match the table above, and the bench took 67 to 101 s a corner there.
 Supply rejection
 ----------------
 
-The design now carries Cc from VOUT to COMP with a current buffer at four times the input current
-and no detectors (attempt 4 at the end of this section). In the clean-clone CI run at 35632c8 the
-rejection at 100 kHz is 40.8 dB worst (slow_cold) and 23.5 dB at 1 MHz, the phase margin 86.2 deg
-and the gain margin 16.2 dB worst over six seeds at every corner, and the loop gain stays at
--12.2 dB or lower beyond four times the crossover. The undershoot is 33.2 mV and the overshoot
-28.2 mV (fast_hot). The notes below keep the earlier attempts in their order.
+The design now carries Cc (9.4 pF) from VOUT to COMP with a current buffer at four times the
+input current and no detectors (attempt 4 at the end of this section). In the clean-clone CI run
+at 7092de2 the rejection at 100 kHz is 41.5 dB worst (slow_cold) and 24.1 dB at 1 MHz, the phase
+margin 84.4 deg and the gain margin 17.3 dB worst over six seeds at every corner, and the loop
+gain stays at -12.3 dB or lower beyond four times the crossover. The undershoot is 34.9 mV and
+the overshoot 36.7 mV (fast_hot). The notes below keep the earlier attempts in their order.
 
 The pass device turns any difference between VIN and PG into output current, so for VOUT to stay
 put PG must follow the rail. It does (PG/VIN had a magnitude of 1.016 at

@@ -39,9 +39,9 @@ need no slew help on PG.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 35632c8, on
-2026-12-23, which took 871 s on 8 cores (`signoff run signoff/pocketldo.toml` 790 s of that, its
-planted faults 79 s). Its verdicts: signoff/clamp_amp.toml, signoff/sample_core.toml and
+The figures below come from one run of `.ci/run` on a clean clone of commit 7092de2, on
+2026-12-23, which took 946 s on 8 cores and closed with 150 passed, 0 failed (`signoff run
+signoff/pocketldo.toml` 863 s of that, its planted faults 91 s). Its verdicts: signoff/clamp_amp.toml, signoff/sample_core.toml and
 signoff/pass_device.toml end SIGNOFF PASS, and signoff/pocketldo.toml ends SIGNOFF OPEN, because
 its one failing row, divider_area, is on the list of open items (signoff/pending). That list also
 holds the CPU budget of the plan, two rows on Magic's extraction and the five blocks not drawn
@@ -65,11 +65,11 @@ them.
 | trim_step, 6 seeds | at most 2 mV | 1.966 mV | fast_hot, seed 1 |
 | tone_rejection: 2 kHz on VREF at VOUT, on the model | at least 20 dB | 26.19 dB | fast_hot |
 | ripple at the sampling rate | at most 0.5 mV | 0.005 mV | fast_hot |
-| undershoot, 0.1 to 10 mA in 1 us | at most 80 mV | 33.2 mV | fast_hot |
-| phase_margin, 0.1 and 10 mA | at least 45 deg | 86.3 deg | fast_hot |
-| startup, 10 us rail ramp to within 1% | at most 50 us | 15.7 us | slow_cold |
+| undershoot, 0.1 to 10 mA in 1 us | at most 80 mV | 34.9 mV | fast_hot |
+| phase_margin, 0.1 and 10 mA | at least 45 deg | 84.5 deg | fast_hot |
+| startup, 10 us rail ramp to within 1% | at most 50 us | 15.4 us | slow_cold |
 | quiescent current at 0.1 mA | at most 120 uA | 56.5 uA | tt |
-| psr_100k (stretch), hold state | at least 25 dB | 40.8 dB | slow_cold |
+| psr_100k (stretch), hold state | at least 25 dB | 41.5 dB | slow_cold |
 | noise (stretch), .noise of the hold state plus kT/C, an estimate | at most 60 uVrms | 38.5 uVrms | fast_hot |
 | model_tau: model against the switched extracted filter | at most 10% | 0.81% | fast_hot |
 | clamp_phase_margin | at least 45 deg | 80.9 deg | fast_hot |
@@ -88,16 +88,16 @@ The project's own rows, from the design reviews:
 | hold_gap_open, hold_gap_close | at least 5 ns | 19.9, 19.8 ns | slow_cold |
 | shift_delay, shift_width | at most 5 ns, 5% | 1.47 ns, 1.22% | slow_cold, fast_hot |
 | shift_ramp | 1 | 1 | every corner |
-| overshoot, 10 to 0.1 mA in 1 us | at most 60 mV | 28.2 mV | fast_hot |
-| load_kick: VOUT against an edge's direction | at most 10 mV | 6.0 mV | slow_cold |
+| overshoot, 10 to 0.1 mA in 1 us | at most 60 mV | 36.7 mV | fast_hot |
+| load_kick: VOUT against an edge's direction | at most 10 mV | 1.7 mV | slow_cold |
 | load_settle: from 5 us after each edge | at most 5 mV | 0.001 mV | tt |
-| undershoot, overshoot, load_kick, load_settle, 6 seeds at tt | 80, 60, 10, 5 mV | 30.2, 26.2, 6.5, 0.001 mV | seeds 1, 5, 1, 1 |
-| gain_margin, 0.1 and 10 mA | at least 10 dB | 16.6 dB | tt, 10 mA |
-| loop_level: largest loop gain beyond 4 x crossover | at most -10 dB | -12.2 dB | slow_cold |
+| undershoot, overshoot, load_kick, load_settle, 6 seeds at tt | 80, 60, 10, 5 mV | 31.6, 32.7, 2.2, 0.001 mV | seeds 1, 5, 1, 1 |
+| gain_margin, 0.1 and 10 mA | at least 10 dB | 17.6 dB | tt, 10 mA |
+| loop_level: largest loop gain beyond 4 x crossover | at most -10 dB | -12.4 dB | slow_cold |
 | loop_crossings | 1 | 1 | every corner |
 | buffer_gm_ratio: gm of the cascode under PG over the input device's | at least 3.2 | 4.27 | slow_cold |
-| phase_margin, gain_margin, loop_level, 6 seeds at every corner | 45 deg, 10 dB, -10 dB | 86.2 deg, 16.2 dB, -12.2 dB | fast_hot, tt, slow_cold |
-| rail_rejection: psr_100k held as a project row | at least 25 dB | 40.8 dB | slow_cold |
+| phase_margin, gain_margin, loop_level, 6 seeds at every corner | 45 deg, 10 dB, -10 dB | 84.4 deg, 17.3 dB, -12.3 dB | fast_hot, tt, slow_cold |
+| rail_rejection: psr_100k held as a project row | at least 25 dB | 41.5 dB | slow_cold |
 | ea_load_offset, 30 seeds | at most 2 mV | 1.60 mV | tt, seed 7 |
 | clamp_engaged: VOUT error at 10 mA with the gate clamp on | at most 12 mV | 1.18 mV | fast_hot |
 | divider_area: the divider's rppd bodies | at most 30,000 um2 | 131,472 um2, missed | every corner |
@@ -106,8 +106,8 @@ The project's own rows, from the design reviews:
 | hold_offset_core (signoff/sample_core.toml, drawn core and clamp) | within 1.65 mV | -0.97 mV | slow_cold |
 | pass_drop (signoff/pass_device.toml, drawn power stage with Magic's resistance network) | at most 420 mV | 270.7 mV | slow_cold |
 
-The rejection at 1 MHz, printed and judged by no row, is 23.5 dB worst (slow_cold). The loop
-crosses over at 342 to 524 kHz at 0.1 mA and 685 kHz to 1.0 MHz at 10 mA.
+The rejection at 1 MHz, printed and judged by no row, is 24.1 dB worst (slow_cold). The loop
+crosses over at 405 to 618 kHz at 0.1 mA and 807 kHz to 1.18 MHz at 10 mA.
 
 The three drawn cells have zero DRC errors in the kit's KLayout deck and match LVS. Five planted
 faults are caught in CI:
@@ -118,7 +118,7 @@ faults are caught in CI:
 | hold_cap_columns | C_hold drawn three units wide instead of seven | tone_rejection through the model's block runs, 18.9 dB at fast_hot |
 | clamp_amp_pair_gate | a clamp-amplifier finger's gate contact on the wrong track | LVS |
 | ldo_seq_hold_window | the sequencer's hold window taken from the counts after the edge | logic_bench, 54 failures |
-| cc_on_pass_gate | the compensation capacitor back on PG | rail_rejection, 10.8 dB at slow_cold |
+| cc_on_pass_gate | the compensation capacitor back on PG | rail_rejection, 12.2 dB at slow_cold |
 
 The four crossings of the ranges that the corners leave out were last run with `make crossings`
 on the design with Cc on PG; that record is in doc/design_notes.rst and was not repeated on this
@@ -190,10 +190,10 @@ sign-off", since only `signoff run` signs off.
 
 | bench | configuration | what it simulates | time at one corner |
 |---|---|---|---|
-| regulate | pocketldo | whole circuit at code 16, 0.1 then 10 mA in one 87 us transient | 95 to 98 s |
-| trim | pocketldo | the tester's trim procedure, two whole-circuit transients | about 3 minutes |
-| load_step | pocketldo | 0.1 to 10 mA and back with 1 us edges | 36 to 47 s |
-| startup | pocketldo | 10 us rail ramp, RST_N rising at 0 or 10 us, both loads (four transients) | about 150 s |
+| regulate | pocketldo | whole circuit at code 16, 0.1 then 10 mA in one 87 us transient | 76 to 78 s |
+| trim | pocketldo | the tester's trim procedure, two whole-circuit transients | 165 to 220 s |
+| load_step | pocketldo | 0.1 to 10 mA and back with 1 us edges | 39 to 50 s |
+| startup | pocketldo | 10 us rail ramp, RST_N rising at 0 or 10 us, both loads (four transients) | 164 to 182 s |
 | psr | pocketldo | rail to VOUT rejection in the hold state | 8 s |
 | noise | pocketldo | output noise of the hold state | 8 s |
 | model | pocketldo | block runs of the extracted filter and loop, then the real-number model | 43 to 69 s |
@@ -213,7 +213,8 @@ sign-off", since only `signoff run` signs off.
 | pass_drop | pass_device | VIN to VOUT drop at 12 mA with PG at 0.5 V | 37 s, most of it the extraction of its resistance network |
 
 The times of regulate, trim, load_step, startup, model and hold_offset are those of the
-clean-clone CI run at 35632c8 (run folders' file times, eight runs sharing 8 cores), and the flow's
+clean-clone CI run at 7092de2 (run folders' file times, eight runs sharing 8 cores; model and
+hold_offset from the run at 35632c8), and the flow's
 is from doc/design_notes.rst. The others were measured at tt on 8 cores at a load of 1 to 3, with
 `signoff sim signoff/pocketldo.toml BENCH --corner tt --samples 0 --out DIR` (clamp_amp_loop,
 hold_core and pass_drop with their own configurations).
