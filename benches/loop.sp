@@ -24,13 +24,13 @@ vinject inject 0 dc 0 ac 1
 .control
 set noaskquit
 
-* Each load: operating point, the gm of the input device and of the current buffer under PG,
-* then the loop gain. scripts/loop.tcl reads the sweeps and judges the margins.
+* Each load: operating point and every device's gm, then the loop gain. scripts/loop.tcl reads the
+* sweeps and judges the margins, and finds the input device and the current buffer under PG by
+* their terminals in cells.spice, because an extracted amplifier's devices are only numbered.
 op
 let op_light_mv = 1000*abs(v(vout) - 1.2)
-let gm_input_light_us = 1e6*@n.xamp.xm2.nsg13_hv_nmos[gm]
-let gm_buffer_light_us = 1e6*@n.xamp.xm8.nsg13_hv_nmos[gm]
-print op_light_mv gm_input_light_us gm_buffer_light_us
+print op_light_mv
+show n : gm > devices_0.1m.txt
 ac dec 50 0.1 1g
 let loop = -v(vout)/v(inp)
 let loopdb = db(loop)
@@ -41,9 +41,8 @@ let dc_phase_light = loopph[0]
 alter iload dc=10m
 op
 let op_heavy_mv = 1000*abs(v(vout) - 1.2)
-let gm_input_heavy_us = 1e6*@n.xamp.xm2.nsg13_hv_nmos[gm]
-let gm_buffer_heavy_us = 1e6*@n.xamp.xm8.nsg13_hv_nmos[gm]
-print op_heavy_mv gm_input_heavy_us gm_buffer_heavy_us
+print op_heavy_mv
+show n : gm > devices_10m.txt
 ac dec 50 0.1 1g
 let loop = -v(vout)/v(inp)
 let loopdb = db(loop)
@@ -53,11 +52,10 @@ let dc_phase_heavy = loopph[0]
 
 * worst of both loads
 let op_error_mv = max(op1.op_light_mv, op2.op_heavy_mv)
-let gm_ratio = min(op1.gm_buffer_light_us/op1.gm_input_light_us, op2.gm_buffer_heavy_us/op2.gm_input_heavy_us)
 let dc_phase_deg = ac1.dc_phase_light
 if abs(dc_phase_heavy) gt abs(dc_phase_deg)
   let dc_phase_deg = dc_phase_heavy
 end
-print op_error_mv dc_phase_deg gm_ratio
+print op_error_mv dc_phase_deg
 .endc
 .end

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Margins of the regulation loop from the loop bench's Bode data: tclsh scripts/loop.tcl RUN
+# Margins of the regulation loop from the loop bench's Bode data, and the gm of the input device
+# and the buffer under PG from its operating points: tclsh scripts/loop.tcl RUN
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
@@ -8,6 +9,11 @@ namespace eval loop {
     variable loads {light 0.1m {0.1 mA} heavy 10m {10 mA}}
     variable op_error_limit 30.0
     variable dc_phase_limit 90.0
+
+    # The deck's amplifier instance, and the two devices whose gm it reports, found by their
+    # terminals in whatever netlist was simulated: model, gate, and drain and source in either order
+    variable amplifier xamp
+    variable roles {input {sg13_hv_nmos VH {F2 TAIL}} buffer {sg13_hv_nmos BNC {PG COMP}}}
 }
 
 proc loop::number {text} {
@@ -154,6 +160,136 @@ proc loop::margins {points} {
     return $margins
 }
 
+# The cell that the deck's amplifier instance calls
+proc loop::amplifier_cell {path} {
+    variable amplifier
+    foreach line [split [string tolower [measure::read_file $path "deck"]] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] eq $amplifier} {
+            return [lindex $fields end]
+        }
+    }
+    error "$path: no instance $amplifier"
+}
+
+# MOS instances of one subcircuit: name -> {model drain gate source}, all in lower case
+proc loop::cell_devices {path cell} {
+    set text [string tolower [measure::read_file $path "netlist"]]
+    regsub -all {\n\+} $text { } text
+    set devices [dict create]
+    set inside 0
+    set found 0
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] eq ".subckt"} {
+            set inside [expr {[lindex $fields 1] eq $cell}]
+            set found [expr {$found || $inside}]
+        } elseif {[lindex $fields 0] eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match x* [lindex $fields 0]] && [string match sg13_* [lindex $fields 5]]} {
+            lassign $fields name drain gate source
+            dict set devices $name [list [lindex $fields 5] $drain $gate $source]
+        }
+    }
+    if {!$found} {
+        error "$path: no subcircuit $cell"
+    }
+    return $devices
+}
+
+# Names of the devices of this model and gate whose drain and source are the pair
+proc loop::match {devices model gate pair} {
+    set pair [lsort [string tolower $pair]]
+    set names {}
+    dict for {name device} $devices {
+        lassign $device device_model drain device_gate source
+        if {$device_model eq $model && $device_gate eq [string tolower $gate] \
+                && [lsort [list $drain $source]] eq $pair} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# gm of the amplifier's devices from ngspice's show table, by instance name. Its columns are 21
+# characters wide, so a name counts only when the cut falls after the instance.
+proc loop::read_devices {path} {
+    variable amplifier
+    set table [dict create]
+    set names {}
+    foreach line [split [measure::read_file $path "device table"] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        switch -- [lindex $fields 0] {
+            device {
+                set names [lrange $fields 1 end]
+            }
+            gm {
+                set values [lrange $fields 1 end]
+                if {[llength $values] != [llength $names]} {
+                    error "$path: [llength $values] gm values for [llength $names] devices\
+                        in '[string trim $line]'"
+                }
+                foreach name $names value $values {
+                    if {[regexp "^n\\.$amplifier\\.(\[^.\]+)\\." [string tolower $name] -> instance]} {
+                        dict set table $instance $value
+                    }
+                }
+                set names {}
+            }
+        }
+    }
+    if {![dict size $table]} {
+        error "$path: no device of $amplifier"
+    }
+    return $table
+}
+
+# summed gm of the named devices in uS
+proc loop::gm_sum {table names path} {
+    set sum 0.0
+    foreach name $names {
+        if {![dict exists $table $name]} {
+            error "$path: no gm for $name"
+        }
+        set value [dict get $table $name]
+        if {![number $value] || $value <= 0} {
+            error "$path: gm of $name is '$value'"
+        }
+        set sum [expr {$sum + $value}]
+    }
+    expr {1e6 * $sum}
+}
+
+# gm of the input device and of the buffer under PG at each load, every finger summed, and the
+# lower of their ratios
+proc loop::gm_figures {folder} {
+    variable roles
+    variable loads
+    set netlist [file join $folder cells.spice]
+    set cell [amplifier_cell [file join $folder run.sp]]
+    set devices [cell_devices $netlist $cell]
+    foreach {role terminals} $roles {
+        lassign $terminals model gate pair
+        set names($role) [match $devices $model $gate $pair]
+        if {![llength $names($role)]} {
+            error "$netlist: no $model in $cell with gate $gate between [join $pair { and }]"
+        }
+    }
+    set lines {}
+    set ratios {}
+    foreach {load suffix label} $loads {
+        set path [file join $folder devices_$suffix.txt]
+        set table [read_devices $path]
+        foreach role [dict keys $roles] {
+            set gm($role) [gm_sum $table $names($role) $path]
+            lappend lines [format "gm_%s_%s_us = %.6g" $role $load $gm($role)]
+        }
+        lappend ratios [expr {$gm(buffer) / $gm(input)}]
+    }
+    lappend lines [format "gm_ratio = %.6g" [tcl::mathfunc::min {*}$ratios]]
+    return $lines
+}
+
 # Figure and message lines of a run folder, and the problems that must fail it
 proc loop::report {folder} {
     variable loads
@@ -243,6 +379,13 @@ proc loop::report {folder} {
     }
     dict for {name value} $worst {
         lappend lines [format "%s = %.6g" $name $value]
+    }
+
+    # gm of the two devices that set the loop's level past crossover
+    if {[catch {gm_figures $folder} gm_lines]} {
+        lappend problems $gm_lines
+    } else {
+        lappend lines {*}$gm_lines
     }
     return [list $lines $problems]
 }

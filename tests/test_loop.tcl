@@ -66,10 +66,109 @@ close [file tempfile loop_scratch]
 file delete $loop_scratch
 file mkdir $loop_scratch
 
-proc loop_folder {name light heavy {log run.log}} {
+# The amplifier's netlist, deck and device tables of a run folder. The netlist holds both fingers
+# of the input device and of the buffer under PG, each either way round, among decoys: the other
+# input device, M7, PMOS devices on the same nets and a device of the same name in pass_device.
+set loop_cells {* pass_device
+.subckt pass_device VIN PG VOUT VSS
+X3 tail VH f2 VSS sg13_hv_nmos w=10u l=3u
+X1 VOUT PG VIN VIN sg13_hv_pmos w=250u l=0.4u
+.ends pass_device
+
+* error_amp, extracted by Magic
+.subckt error_amp VIN VSS VOUT VFB VH PG IBEA
+X1 tail VFB f1 VSS sg13_hv_nmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=3u pre_layout=0
+X2 comp bnc PG VSS sg13_hv_nmos ad=13.6p pd=80.68u as=13.6p ps=80.68u w=40u l=1u pre_layout=0
+X3 tail VH f2 VSS sg13_hv_nmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=3u pre_layout=0
+X4 VIN bps f2 VIN sg13_hv_pmos ad=17p pd=0.10068m as=17p ps=0.10068m w=50u l=4u pre_layout=0
+X5 PG bnc comp VSS sg13_hv_nmos
++ ad=13.6p pd=80.68u as=13.6p ps=80.68u w=40u l=1u pre_layout=0
+X6 y1 bnc x VSS sg13_hv_nmos ad=13.6p pd=80.68u as=13.6p ps=80.68u w=40u l=1u pre_layout=0
+X7 F2 vh TAIL VSS sg13_hv_nmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=3u pre_layout=0
+X8 PG bpc f2 VIN sg13_hv_pmos ad=13.6p pd=80.68u as=13.6p ps=80.68u w=40u l=2u pre_layout=0
+X9 f2 VH VSS VSS sg13_hv_nmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=3u pre_layout=0
+X10 f2 VH tail VIN sg13_hv_pmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=3u pre_layout=0
+X11 comp VOUT cap_cmim l=56u w=56u
+Cw0 comp VSS 1.5e-15
+.ends error_amp
+}
+
+set loop_deck {* run at tt, 1.8 V, 25 C
+.include cells.spice
+vsupply supply 0 {vdd}
+xbias vin 0 ibea ibcl ldo_bias
+xamp vin 0 vout inp vh pg ibea error_amp
+xpass vin pg vout 0 pass_device
+.end
+}
+
+set loop_devices_light { PSP103VA: A simulator independent device loaded with OSDI
+     device n.xpass.x3.nsg13_hv_n n.xpass.x1.nsg13_hv_p n.xamp.x10.nsg13_hv_p
+      model xpass.x3:sg13g2_hv_nm xpass.x1:sg13g2_hv_pm xamp.x10:sg13g2_hv_pm
+         gm           0.000284231           0.000284231           4.1e-05
+
+ PSP103VA: A simulator independent device loaded with OSDI
+     device n.xamp.x9.nsg13_hv_n n.xamp.x8.nsg13_hv_p n.xamp.x7.nsg13_hv_n
+      model xamp.x9:sg13g2_hv_nm xamp.x8:sg13g2_hv_pm xamp.x7:sg13g2_hv_nm
+         gm           7.7e-05               3.96e-05              2.5e-05
+
+ PSP103VA: A simulator independent device loaded with OSDI
+     device n.xamp.x6.nsg13_hv_n n.xamp.x5.nsg13_hv_n n.xamp.x4.nsg13_hv_p
+      model xamp.x6:sg13g2_hv_nm xamp.x5:sg13g2_hv_nm xamp.x4:sg13g2_hv_pm
+         gm           0.00033               0.000115              3.98e-05
+
+ PSP103VA: A simulator independent device loaded with OSDI
+     device n.xamp.x3.nsg13_hv_n n.xamp.x2.nsg13_hv_n n.xamp.x1.nsg13_hv_n
+      model xamp.x3:sg13g2_hv_nm xamp.x2:sg13g2_hv_nm xamp.x1:sg13g2_hv_nm
+         gm           3e-05                 0.00012               9.9e-05
+
+ r3_cmc: A simulator independent device loaded with OSDI
+     device       n.xbias.xr1.nr1
+      model    xbias.xr1:res_rppd
+         gm             ?????????
+}
+
+set loop_devices_heavy { PSP103VA: A simulator independent device loaded with OSDI
+     device n.xpass.x3.nsg13_hv_n n.xpass.x1.nsg13_hv_p n.xamp.x10.nsg13_hv_p
+      model xpass.x3:sg13g2_hv_nm xpass.x1:sg13g2_hv_pm xamp.x10:sg13g2_hv_pm
+         gm           0.000284231           0.000284231           4.1e-05
+
+ PSP103VA: A simulator independent device loaded with OSDI
+     device n.xamp.x9.nsg13_hv_n n.xamp.x8.nsg13_hv_p n.xamp.x7.nsg13_hv_n
+      model xamp.x9:sg13g2_hv_nm xamp.x8:sg13g2_hv_pm xamp.x7:sg13g2_hv_nm
+         gm           7.7e-05               3.96e-05              5.6e-05
+
+ PSP103VA: A simulator independent device loaded with OSDI
+     device n.xamp.x6.nsg13_hv_n n.xamp.x5.nsg13_hv_n n.xamp.x4.nsg13_hv_p
+      model xamp.x6:sg13g2_hv_nm xamp.x5:sg13g2_hv_nm xamp.x4:sg13g2_hv_pm
+         gm           0.00033               0.00027               3.98e-05
+
+ PSP103VA: A simulator independent device loaded with OSDI
+     device n.xamp.x3.nsg13_hv_n n.xamp.x2.nsg13_hv_n n.xamp.x1.nsg13_hv_n
+      model xamp.x3:sg13g2_hv_nm xamp.x2:sg13g2_hv_nm xamp.x1:sg13g2_hv_nm
+         gm           5.5e-05               0.00026               9.9e-05
+
+ r3_cmc: A simulator independent device loaded with OSDI
+     device       n.xbias.xr1.nr1
+      model    xbias.xr1:res_rppd
+         gm             ?????????
+}
+
+set loop_inputs [dict create cells.spice $loop_cells run.sp $loop_deck \
+    devices_0.1m.txt $loop_devices_light devices_10m.txt $loop_devices_heavy]
+
+# a file given as {} is left out
+proc loop_folder {name light heavy {log run.log} {inputs {}}} {
     set folder [file join $::loop_scratch $name]
     file mkdir $folder
     file copy -force [file join $::project tests cases loop $log] [file join $folder run.log]
+    dict for {target text} [dict merge $::loop_inputs $inputs] {
+        if {$text ne {}} {
+            set channel [open [file join $folder $target] w]
+            puts -nonewline $channel $text
+            close $channel
+        }
+    }
     foreach suffix {0.1m 10m} model [list $light $heavy] {
         if {$model ne {}} {
             set channel [open [file join $folder loop_$suffix.txt] w]
@@ -81,8 +180,8 @@ proc loop_folder {name light heavy {log run.log}} {
 }
 
 # figures and message lines of a folder, and its problems
-proc loop_report {name light heavy {log run.log}} {
-    lassign [loop::report [loop_folder $name $light $heavy $log]] lines problems
+proc loop_report {name light heavy {log run.log} {inputs {}}} {
+    lassign [loop::report [loop_folder $name $light $heavy $log $inputs]] lines problems
     set notes [lsearch -all -inline -not -regexp $lines {^\w+ = }]
     dict create figures [measure::parse [join $lines \n]] notes $notes problems $problems
 }
@@ -243,6 +342,51 @@ test loop-above-0db {a loop still above 0 dB at 1 GHz prints no pm_deg} -body {
 test loop-script {the script prints the figures and exits 0} -body {
     lassign [loop_script [loop_folder script $loop_triple $loop_single]] status output
     list $status [regexp -all -line {^\w+ = \S+$} $output]
-} -result {0 15}
+} -result {0 20}
+
+# gm of the input device and the buffer under PG, found by their terminals: both fingers of each,
+# either way round, and none of the decoys (the other input device, M7, PMOS devices on the same
+# nets, a device of the same name in pass_device)
+test loop-gm-known {gm summed over fingers at both loads, and the lower ratio} -body {
+    set report [loop_report gm_known $loop_single $loop_single]
+    lmap name {gm_input_light_us gm_buffer_light_us gm_input_heavy_us gm_buffer_heavy_us gm_ratio} \
+        expected {55.0 235.0 111.0 530.0 4.27273} {
+        loop_near [loop_figure $report $name] $expected 0.001
+    }
+} -result {1 1 1 1 1}
+
+test loop-gm-missing-table {a missing device table fails and prints no gm_ratio} -body {
+    set report [loop_report gm_missing $loop_single $loop_single run.log {devices_10m.txt {}}]
+    list [dict exists $report figures gm_ratio] [dict exists $report figures pm_deg] \
+        [string match {no device table at */devices_10m.txt} [lindex [dict get $report problems] 0]]
+} -result {0 1 1}
+
+# problems of a folder with one input replaced
+proc loop_gm_problems {name target text} {
+    join [dict get [loop_report $name $::loop_single $::loop_single run.log [list $target $text]] problems]
+}
+
+test loop-gm-garbled {a gm that is not a number fails} -body {
+    loop_gm_problems gm_garbled devices_10m.txt \
+        [string map {{3.96e-05              5.6e-05} {3.96e-05              ?????????}} $loop_devices_heavy]
+} -match glob -result {*devices_10m.txt: gm of x7 is '?????????'}
+
+test loop-gm-short-row {a row of gm values shorter than its names fails} -body {
+    loop_gm_problems gm_short devices_10m.txt \
+        [string map {{0.00027               3.98e-05} 0.00027} $loop_devices_heavy]
+} -match glob -result {*devices_10m.txt: 2 gm values for 3 devices in 'gm *'}
+
+test loop-gm-missing-finger {a finger absent from the table fails} -body {
+    loop_gm_problems gm_finger devices_10m.txt \
+        [string map {n.xamp.x5.nsg13_hv_n n.xamp.x15.nsg13_hv_} $loop_devices_heavy]
+} -match glob -result {*devices_10m.txt: no gm for x5}
+
+test loop-gm-no-buffer {a netlist without the buffer fails} -body {
+    loop_gm_problems gm_no_buffer cells.spice [regsub -all -line -nocase {^x[25] .*\n(\+.*\n)?} $loop_cells {}]
+} -match glob -result {*cells.spice: no sg13_hv_nmos in error_amp with gate BNC between PG and COMP}
+
+test loop-gm-no-amplifier {a deck without the amplifier instance fails} -body {
+    loop_gm_problems gm_no_amp run.sp [string map {"xamp " "xamplifier "} $loop_deck]
+} -match glob -result {*run.sp: no instance xamp}
 
 file delete -force $loop_scratch

@@ -155,14 +155,14 @@ C {lab_pin.sym} 2040 470 0 1 {name=p93 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 2000 440 0 0 {name=p94 sig_type=std_logic lab=BPC}
 C {lab_pin.sym} 2040 410 0 1 {name=p95 sig_type=std_logic lab=F2}
 C {lab_pin.sym} 2040 440 0 1 {name=p96 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 660 0 0 {name=M7 l=1u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 660 0 0 {name=M7 l=1u w=80u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {NMOS cascode, as M8} 180 585 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 630 0 1 {name=p97 sig_type=std_logic lab=X}
 C {lab_pin.sym} 180 660 0 0 {name=p98 sig_type=std_logic lab=BNC}
 C {lab_pin.sym} 220 690 0 1 {name=p99 sig_type=std_logic lab=Y1}
 C {lab_pin.sym} 220 660 0 1 {name=p100 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 660 0 0 {name=M8 l=1u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {current buffer under PG, 80u/1u in 4 fingers: four times the input device's current in weak inversion gives 4.5 times its gm, so the loop gain stays under -12 dB above the crossover} 440 585 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 660 0 0 {name=M8 l=1u w=80u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {current buffer under PG, 80u/1u in 2 fingers: four times the input device's current in weak inversion gives 4.5 times its gm, so the loop gain stays under -12 dB above the crossover} 440 585 0 0 0.15 0.15 {}
 C {lab_pin.sym} 480 630 0 1 {name=p101 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 440 660 0 0 {name=p102 sig_type=std_logic lab=BNC}
 C {lab_pin.sym} 480 690 0 1 {name=p103 sig_type=std_logic lab=COMP}
@@ -180,10 +180,10 @@ C {lab_pin.sym} 960 660 0 0 {name=p110 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1000 690 0 1 {name=p111 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1000 660 0 1 {name=p112 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1240 660 0 0 {name=CC1 model=cap_cmim w=56u l=56u m=1 spiceprefix=X}
-T {Cc, 2 x 56u x 56u, 9.4 pF, from VOUT to COMP beside M8: PG carries only the pass gate and follows VIN. More Cc dips VOUT after a release, less raises the overshoot} 1220 585 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1240 630 0 0 {name=p113 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 1240 690 0 0 {name=p114 sig_type=std_logic lab=COMP}
+T {Cc, 2 x 56u x 56u, 9.4 pF, from VOUT to COMP beside M8, top plates on COMP: PG carries only the pass gate and follows VIN. More Cc dips VOUT after a release, less raises the overshoot} 1220 585 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1240 630 0 0 {name=p113 sig_type=std_logic lab=COMP}
+C {lab_pin.sym} 1240 690 0 0 {name=p114 sig_type=std_logic lab=VOUT}
 C {sg13g2_pr/cap_cmim.sym} 1500 660 0 0 {name=CC2 model=cap_cmim w=56u l=56u m=1 spiceprefix=X}
 T {second half of Cc} 1480 585 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1500 630 0 0 {name=p115 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 1500 690 0 0 {name=p116 sig_type=std_logic lab=COMP}
+C {lab_pin.sym} 1500 630 0 0 {name=p115 sig_type=std_logic lab=COMP}
+C {lab_pin.sym} 1500 690 0 0 {name=p116 sig_type=std_logic lab=VOUT}
