@@ -69,89 +69,11 @@ file mkdir $loop_scratch
 # The amplifier's netlist, deck and device tables of a run folder. The netlist holds both fingers
 # of the input device and of the buffer under PG, each either way round, among decoys: the other
 # input device, M7, PMOS devices on the same nets and a device of the same name in pass_device.
-set loop_cells {* pass_device
-.subckt pass_device VIN PG VOUT VSS
-X3 tail VH f2 VSS sg13_hv_nmos w=10u l=3u
-X1 VOUT PG VIN VIN sg13_hv_pmos w=250u l=0.4u
-.ends pass_device
-
-* error_amp, extracted by Magic
-.subckt error_amp VIN VSS VOUT VFB VH PG IBEA
-X1 tail VFB f1 VSS sg13_hv_nmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=3u pre_layout=0
-X2 comp bnc PG VSS sg13_hv_nmos ad=13.6p pd=80.68u as=13.6p ps=80.68u w=40u l=1u pre_layout=0
-X3 tail VH f2 VSS sg13_hv_nmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=3u pre_layout=0
-X4 VIN bps f2 VIN sg13_hv_pmos ad=17p pd=0.10068m as=17p ps=0.10068m w=50u l=4u pre_layout=0
-X5 PG bnc comp VSS sg13_hv_nmos
-+ ad=13.6p pd=80.68u as=13.6p ps=80.68u w=40u l=1u pre_layout=0
-X6 y1 bnc x VSS sg13_hv_nmos ad=13.6p pd=80.68u as=13.6p ps=80.68u w=40u l=1u pre_layout=0
-X7 F2 vh TAIL VSS sg13_hv_nmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=3u pre_layout=0
-X8 PG bpc f2 VIN sg13_hv_pmos ad=13.6p pd=80.68u as=13.6p ps=80.68u w=40u l=2u pre_layout=0
-X9 f2 VH VSS VSS sg13_hv_nmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=3u pre_layout=0
-X10 f2 VH tail VIN sg13_hv_pmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=3u pre_layout=0
-X11 comp VOUT cap_cmim l=56u w=56u
-Cw0 comp VSS 1.5e-15
-.ends error_amp
-}
-
-set loop_deck {* run at tt, 1.8 V, 25 C
-.include cells.spice
-vsupply supply 0 {vdd}
-xbias vin 0 ibea ibcl ldo_bias
-xamp vin 0 vout inp vh pg ibea error_amp
-xpass vin pg vout 0 pass_device
-.end
-}
-
-set loop_devices_light { PSP103VA: A simulator independent device loaded with OSDI
-     device n.xpass.x3.nsg13_hv_n n.xpass.x1.nsg13_hv_p n.xamp.x10.nsg13_hv_p
-      model xpass.x3:sg13g2_hv_nm xpass.x1:sg13g2_hv_pm xamp.x10:sg13g2_hv_pm
-         gm           0.000284231           0.000284231           4.1e-05
-
- PSP103VA: A simulator independent device loaded with OSDI
-     device n.xamp.x9.nsg13_hv_n n.xamp.x8.nsg13_hv_p n.xamp.x7.nsg13_hv_n
-      model xamp.x9:sg13g2_hv_nm xamp.x8:sg13g2_hv_pm xamp.x7:sg13g2_hv_nm
-         gm           7.7e-05               3.96e-05              2.5e-05
-
- PSP103VA: A simulator independent device loaded with OSDI
-     device n.xamp.x6.nsg13_hv_n n.xamp.x5.nsg13_hv_n n.xamp.x4.nsg13_hv_p
-      model xamp.x6:sg13g2_hv_nm xamp.x5:sg13g2_hv_nm xamp.x4:sg13g2_hv_pm
-         gm           0.00033               0.000115              3.98e-05
-
- PSP103VA: A simulator independent device loaded with OSDI
-     device n.xamp.x3.nsg13_hv_n n.xamp.x2.nsg13_hv_n n.xamp.x1.nsg13_hv_n
-      model xamp.x3:sg13g2_hv_nm xamp.x2:sg13g2_hv_nm xamp.x1:sg13g2_hv_nm
-         gm           3e-05                 0.00012               9.9e-05
-
- r3_cmc: A simulator independent device loaded with OSDI
-     device       n.xbias.xr1.nr1
-      model    xbias.xr1:res_rppd
-         gm             ?????????
-}
-
-set loop_devices_heavy { PSP103VA: A simulator independent device loaded with OSDI
-     device n.xpass.x3.nsg13_hv_n n.xpass.x1.nsg13_hv_p n.xamp.x10.nsg13_hv_p
-      model xpass.x3:sg13g2_hv_nm xpass.x1:sg13g2_hv_pm xamp.x10:sg13g2_hv_pm
-         gm           0.000284231           0.000284231           4.1e-05
-
- PSP103VA: A simulator independent device loaded with OSDI
-     device n.xamp.x9.nsg13_hv_n n.xamp.x8.nsg13_hv_p n.xamp.x7.nsg13_hv_n
-      model xamp.x9:sg13g2_hv_nm xamp.x8:sg13g2_hv_pm xamp.x7:sg13g2_hv_nm
-         gm           7.7e-05               3.96e-05              5.6e-05
-
- PSP103VA: A simulator independent device loaded with OSDI
-     device n.xamp.x6.nsg13_hv_n n.xamp.x5.nsg13_hv_n n.xamp.x4.nsg13_hv_p
-      model xamp.x6:sg13g2_hv_nm xamp.x5:sg13g2_hv_nm xamp.x4:sg13g2_hv_pm
-         gm           0.00033               0.00027               3.98e-05
-
- PSP103VA: A simulator independent device loaded with OSDI
-     device n.xamp.x3.nsg13_hv_n n.xamp.x2.nsg13_hv_n n.xamp.x1.nsg13_hv_n
-      model xamp.x3:sg13g2_hv_nm xamp.x2:sg13g2_hv_nm xamp.x1:sg13g2_hv_nm
-         gm           5.5e-05               0.00026               9.9e-05
-
- r3_cmc: A simulator independent device loaded with OSDI
-     device       n.xbias.xr1.nr1
-      model    xbias.xr1:res_rppd
-         gm             ?????????
+foreach {name file} {loop_cells cells.spice loop_deck run.sp loop_devices_light devices_0.1m.txt
+        loop_devices_heavy devices_10m.txt} {
+    set channel [open [file join $::project tests cases loop $file]]
+    set $name [read $channel]
+    close $channel
 }
 
 set loop_inputs [dict create cells.spice $loop_cells run.sp $loop_deck \
