@@ -78,20 +78,3 @@ C {lab_pin.sym} 1320 -130 0 1 {name=l38 lab=OUT}
 C {lab_pin.sym} 1320 -70 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1320 -100 0 1 {name=l40 lab=VSS}
 T {half of M9} 1340 -60 0 0 0.2 0.2 {}
-
-T {estimated wire loads inside the cell} 100 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 100 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 100 70 0 0 {name=l41 lab=INB}
-C {lab_pin.sym} 100 130 0 0 {name=l42 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 100 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 400 70 0 0 {name=l43 lab=LATCHB}
-C {lab_pin.sym} 400 130 0 0 {name=l44 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 100 0 0 {name=C3 model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 700 70 0 0 {name=l45 lab=LATCH}
-C {lab_pin.sym} 700 130 0 0 {name=l46 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 100 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 70 0 0 {name=l47 lab=OUTB}
-C {lab_pin.sym} 1000 130 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 100 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1300 70 0 0 {name=l49 lab=OUT}
-C {lab_pin.sym} 1300 130 0 0 {name=l50 lab=VSS}
