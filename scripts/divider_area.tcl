@@ -41,6 +41,26 @@ proc divider_area::lines {text} {
     return $joined
 }
 
+# Body of one .subckt, without its .subckt and .ends lines, and its ports
+proc divider_area::subckt {text name} {
+    set body {}
+    set ports {}
+    set inside 0
+    foreach line [divider_area::lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
+            set inside 1
+            set ports [lsearch -all -inline -not [lrange $words 2 end] *=*]
+        } elseif {$inside && $first eq ".ends"} {
+            return [list [join $body \n] $ports]
+        } elseif {$inside} {
+            lappend body $line
+        }
+    }
+    error "no .subckt $name"
+}
+
 # Every rppd instance as a dict of name, w, l, b and m, in metres
 proc divider_area::resistors {text} {
     set found {}
@@ -97,8 +117,10 @@ proc divider_area::area_um2 {devices} {
     return $area
 }
 
+# The divider's own subcircuit only, because a simulated cells.spice holds every cell of its bench
 proc divider_area::figures {path} {
-    set devices [resistors [measure::read_file $path netlist]]
+    lassign [subckt [measure::read_file $path netlist] trim_divider] body
+    set devices [resistors $body]
     set count 0
     foreach device $devices {
         incr count [expr {int([dict get $device m])}]

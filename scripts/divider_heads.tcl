@@ -6,30 +6,10 @@ namespace eval divider_heads {
     variable temperatures {-20 100}
 }
 
-# Body of one .subckt, without its .subckt and .ends lines, and its ports
-proc divider_heads::subckt {text name} {
-    set body {}
-    set ports {}
-    set inside 0
-    foreach line [divider_area::lines $text] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
-            set inside 1
-            set ports [lsearch -all -inline -not [lrange $words 2 end] *=*]
-        } elseif {$inside && $first eq ".ends"} {
-            return [list [join $body \n] $ports]
-        } elseif {$inside} {
-            lappend body $line
-        }
-    }
-    error "no .subckt $name"
-}
-
 # Sections of the string: rppd instances joined through nets that only two rppd ends touch.
 # Each section is a list of instance dicts.
 proc divider_heads::sections {text name} {
-    lassign [subckt $text $name] body ports
+    lassign [divider_area::subckt $text $name] body ports
     set devices [divider_area::resistors $body]
     foreach port $ports {
         dict set others [string toupper $port] 1

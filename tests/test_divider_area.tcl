@@ -37,3 +37,11 @@ test divider-area-no-rppd {a netlist without rppd fails} -body {
 test divider-area-missing {a missing netlist fails} -body {
     area_of no_such.spice
 } -returnCodes error -match glob -result {no netlist at *no_such.spice}
+
+test divider-area-own-cell {only the trim_divider subcircuit counts, not another cell's rppd} -body {
+    near [dict get [area_of divider_sections.spice] resistor_area_um2] 4519.92 1e-3
+} -result 1
+
+test divider-area-no-divider {a netlist without the trim_divider subcircuit fails} -body {
+    area_of divider_heads_header.spice
+} -returnCodes error -result {no .subckt trim_divider}

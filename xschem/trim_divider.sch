@@ -14,10 +14,11 @@ C {ipin.sym} 0 -1760 0 0 {name=p7 lab=TRIM1}
 C {ipin.sym} 0 -1720 0 0 {name=p8 lab=TRIM2}
 C {ipin.sym} 0 -1680 0 0 {name=p9 lab=TRIM3}
 C {ipin.sym} 0 -1640 0 0 {name=p10 lab=TRIM4}
-T {rppd string, all 18u wide: the step is one 18u x 10.35u unit over the whole string, 1.4505e-3 of VREF, mid code 1.200 V with a 100 ohm source} 200 -2100 0 0 0.2 0.2 {}
-T {18u wide for a 16k output resistance, so C_hold charges through the bypass in 20 us; units 10.35u so the heads (3.9 ohm, -950 ppm/K) stay under 3% of the unit with bcs resistors at -20 C; 13 uA from VREF} 200 -2070 0 0 0.2 0.2 {}
-T {top section 9.3k, one straight instance} 240 -1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -1900 0 0 {name=RT1 w=18e-6 l=641.67e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {rppd string: the step is one 18u x 10.35u unit over the whole string, 1.4505e-3 of VREF, mid code at 1.200 V with a 100 ohm source} 200 -2130 0 0 0.2 0.2 {}
+T {units 18u x 10.35u: the length keeps the heads (3.9 ohm, -950 ppm/K) under 3% of a unit with bcs resistors at -20 C, the width keeps the string at 105.6k (12.8 uA from VREF, 10k at mid code for the start-up charge of C_hold)} 200 -2100 0 0 0.2 0.2 {}
+T {end sections 7.5u wide at the 18u sections' resistance, 9.34 ohm of heads and 34.61 ohm/um: at a fixed resistance their area goes with the square of the width, so 7.5u leaves about 2,000 um2 of the 0.03 mm2 of rppd, dummies included, and the width offset moves the step by under 0.1%} 200 -2070 0 0 0.2 0.2 {}
+T {top section 9.27k, one piece, 1.2% longer than a bottom piece} 240 -1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 -1900 0 0 {name=RT1 w=7.5e-6 l=267.46e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -1930 0 1 {name=l1 lab=VREF}
 C {lab_pin.sym} 200 -1870 0 1 {name=l2 lab=T31}
 C {sg13g2_pr/rppd.sym} 200 -1800 0 0 {name=RU31 w=18e-6 l=10.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -113,25 +114,37 @@ C {lab_pin.sym} 200 1130 0 1 {name=l62 lab=T1}
 C {sg13g2_pr/rppd.sym} 200 1200 0 0 {name=RU1 w=18e-6 l=10.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1170 0 1 {name=l63 lab=T1}
 C {lab_pin.sym} 200 1230 0 1 {name=l64 lab=T0}
-T {bottom section 91.6k, six straight instances} 240 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 1500 0 0 {name=RB1 w=18e-6 l=1056.91e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 1470 0 1 {name=l65 lab=T0}
-C {lab_pin.sym} 200 1530 0 1 {name=l66 lab=NB1}
-C {sg13g2_pr/rppd.sym} 200 1600 0 0 {name=RB2 w=18e-6 l=1056.91e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 1570 0 1 {name=l67 lab=NB1}
-C {lab_pin.sym} 200 1630 0 1 {name=l68 lab=NB2}
-C {sg13g2_pr/rppd.sym} 200 1700 0 0 {name=RB3 w=18e-6 l=1056.91e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 1670 0 1 {name=l69 lab=NB2}
-C {lab_pin.sym} 200 1730 0 1 {name=l70 lab=NB3}
-C {sg13g2_pr/rppd.sym} 200 1800 0 0 {name=RB4 w=18e-6 l=1056.91e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 1770 0 1 {name=l71 lab=NB3}
-C {lab_pin.sym} 200 1830 0 1 {name=l72 lab=NB4}
-C {sg13g2_pr/rppd.sym} 200 1900 0 0 {name=RB5 w=18e-6 l=1056.91e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 1870 0 1 {name=l73 lab=NB4}
-C {lab_pin.sym} 200 1930 0 1 {name=l74 lab=NB5}
-C {sg13g2_pr/rppd.sym} 200 2000 0 0 {name=RB6 w=18e-6 l=1056.91e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 1970 0 1 {name=l75 lab=NB5}
-C {lab_pin.sym} 200 2030 0 1 {name=l76 lab=VSS}
+T {bottom section 91.56k, ten equal pieces} 240 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 1500 0 0 {name=RB1 w=7.5e-6 l=264.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1470 0 1 {name=l365 lab=T0}
+C {lab_pin.sym} 200 1530 0 1 {name=l366 lab=NB1}
+C {sg13g2_pr/rppd.sym} 200 1600 0 0 {name=RB2 w=7.5e-6 l=264.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1570 0 1 {name=l367 lab=NB1}
+C {lab_pin.sym} 200 1630 0 1 {name=l368 lab=NB2}
+C {sg13g2_pr/rppd.sym} 200 1700 0 0 {name=RB3 w=7.5e-6 l=264.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1670 0 1 {name=l369 lab=NB2}
+C {lab_pin.sym} 200 1730 0 1 {name=l370 lab=NB3}
+C {sg13g2_pr/rppd.sym} 200 1800 0 0 {name=RB4 w=7.5e-6 l=264.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1770 0 1 {name=l371 lab=NB3}
+C {lab_pin.sym} 200 1830 0 1 {name=l372 lab=NB4}
+C {sg13g2_pr/rppd.sym} 200 1900 0 0 {name=RB5 w=7.5e-6 l=264.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1870 0 1 {name=l373 lab=NB4}
+C {lab_pin.sym} 200 1930 0 1 {name=l374 lab=NB5}
+C {sg13g2_pr/rppd.sym} 200 2000 0 0 {name=RB6 w=7.5e-6 l=264.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1970 0 1 {name=l375 lab=NB5}
+C {lab_pin.sym} 200 2030 0 1 {name=l376 lab=NB6}
+C {sg13g2_pr/rppd.sym} 200 2100 0 0 {name=RB7 w=7.5e-6 l=264.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 2070 0 1 {name=l377 lab=NB6}
+C {lab_pin.sym} 200 2130 0 1 {name=l378 lab=NB7}
+C {sg13g2_pr/rppd.sym} 200 2200 0 0 {name=RB8 w=7.5e-6 l=264.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 2170 0 1 {name=l379 lab=NB7}
+C {lab_pin.sym} 200 2230 0 1 {name=l380 lab=NB8}
+C {sg13g2_pr/rppd.sym} 200 2300 0 0 {name=RB9 w=7.5e-6 l=264.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 2270 0 1 {name=l381 lab=NB8}
+C {lab_pin.sym} 200 2330 0 1 {name=l382 lab=NB9}
+C {sg13g2_pr/rppd.sym} 200 2400 0 0 {name=RB10 w=7.5e-6 l=264.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 2370 0 1 {name=l383 lab=NB9}
+C {lab_pin.sym} 200 2430 0 1 {name=l384 lab=VSS}
 T {PMOS tree 16u/0.45u, wells on VREF, above every tap: the switches must charge C_hold through the bypass at start-up with only about 1.2 V of gate drive, so body effect is kept small and the width is set by that current} 500 -2100 0 0 0.2 0.2 {}
 T {The body effect only raises the on resistance, which sets settling alone because no DC current flows through the tree.} 500 -2070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -1800 0 0 {name=SA0 l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
