@@ -97,7 +97,7 @@ crossings: all
 RUN ?= build/signoff
 RUN_NAME ?= $(RUN)
 export define LAYOUT_IMAGE
-import os, sys, klayout.lay as lay
+import math, os, sys, klayout.db as db, klayout.lay as lay
 gds, png, width, height = sys.argv[1], sys.argv[2], int(sys.argv[3]), int(sys.argv[4])
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -105,7 +105,20 @@ view.set_config("grid-visible", "false")
 view.load_layout(gds, True)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 view.max_hier()
-view.zoom_fit()
+box = view.active_cellview().cell.dbbox()
+# scale bar of 1, 2 or 5 times a power of ten, about a quarter of the cell or less, under its left end
+quarter = max(box.width(), box.height()) / 4
+bar = 10 ** math.floor(math.log10(quarter))
+bar *= 5 if 5 * bar <= quarter else 2 if 2 * bar <= quarter else 1
+y = box.bottom - 0.06 * box.height()
+ruler = lay.Annotation()
+ruler.p1 = db.DPoint(box.left, y)
+ruler.p2 = db.DPoint(box.left + bar, y)
+ruler.fmt = "%g um" % bar
+ruler.style = lay.Annotation.StyleRuler
+view.insert_annotation(ruler)
+view.zoom_box(db.DBox(box.left - 0.03 * box.width(), y - 0.08 * box.height(),
+                      box.right + 0.03 * box.width(), box.top + 0.03 * box.height()))
 view.save_image(png, width, height)
 endef
 datasheet: layout
