@@ -92,13 +92,13 @@ crossings: all
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	    --samples 0 -j $(shell nproc) --out build/crossings 2>&1 | tee build/crossings.log
 
-# datasheet: its table and curves from a named signoff run (RUN holds pocketldo/, clamp_amp/ and
-# sample_core/ as .ci/run leaves them in build/signoff), and the layouts from build/layout
+# datasheet: its table and curves from a named signoff run (RUN holds a folder for each
+# configuration, as .ci/run leaves them in build/signoff), and the layouts from build/layout
 RUN ?= build/signoff
 RUN_NAME ?= $(RUN)
 export define LAYOUT_IMAGE
 import math, os, sys, klayout.db as db, klayout.lay as lay
-gds, png, width, height = sys.argv[1], sys.argv[2], int(sys.argv[3]), int(sys.argv[4])
+gds, png, size = sys.argv[1], sys.argv[2], int(sys.argv[3])
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
@@ -117,15 +117,19 @@ ruler.p2 = db.DPoint(box.left + bar, y)
 ruler.fmt = "%g um" % bar
 ruler.style = lay.Annotation.StyleRuler
 view.insert_annotation(ruler)
-view.zoom_box(db.DBox(box.left - 0.03 * box.width(), y - 0.08 * box.height(),
-                      box.right + 0.03 * box.width(), box.top + 0.03 * box.height()))
+frame = db.DBox(box.left - 0.03 * box.width(), y - 0.08 * box.height(),
+                box.right + 0.03 * box.width(), box.top + 0.03 * box.height())
+# the longer side of the picture is size pixels
+scale = size / max(frame.width(), frame.height())
+width, height = round(scale * frame.width()), round(scale * frame.height())
+view.zoom_box(frame)
 view.save_image(png, width, height)
 endef
 datasheet: layout
 	tclsh scripts/datasheet.tcl $(RUN) "$(RUN_NAME)" doc
-	$(PYTHON_EXE) -c "$$LAYOUT_IMAGE" build/layout/sample_core.gds doc/sample_core_layout.png 800 820
-	$(PYTHON_EXE) -c "$$LAYOUT_IMAGE" build/layout/clamp_amp.gds doc/clamp_amp_layout.png 1000 400
-	$(PYTHON_EXE) -c "$$LAYOUT_IMAGE" build/layout/pass_device.gds doc/pass_device_layout.png 1000 720
+	for cell in $(LAYOUTS); do \
+	    $(PYTHON_EXE) -c "$$LAYOUT_IMAGE" build/layout/$$cell.gds doc/$${cell}_layout.png 640 || exit 1; \
+	done
 
 clean:
 	rm -rf build spec

@@ -8,7 +8,8 @@ source [file join [file dirname [file normalize [info script]]] divider_area.tcl
 namespace eval datasheet {
     variable project [file dirname [file dirname [file normalize [info script]]]]
     # configurations whose rows the datasheet lists, with the run folder each leaves
-    variable configs {pocketldo clamp_amp sample_core pass_device}
+    variable configs {pocketldo clamp_amp sample_core pass_device error_amp ldo_bias gate_clamp level_shift
+        trim_divider}
     variable corners {tt slow_cold fast_hot}
     # file suffix of each load and its text in mA
     variable loads {0.1m 0.1 10m 10}
@@ -17,7 +18,7 @@ namespace eval datasheet {
     # outputs written so far as TARGET.tmp
     variable staged {}
     variable how_to_run "A run is left in build/signoff by .ci/run, or by `signoff run signoff/pocketldo.toml`\
-        followed by the same on signoff/clamp_amp.toml, signoff/sample_core.toml and signoff/pass_device.toml\
+        followed by the same on every block's configuration in signoff/\
         (make datasheet RUN=FOLDER reads one elsewhere)."
 }
 
@@ -125,14 +126,14 @@ proc datasheet::limit_text {row} {
 # What a row's figure is simulated on
 proc datasheet::source {config figure} {
     switch -glob -- $figure {
-        model.* { return "model, block runs on the extracted core" }
+        model.* { return "model, block runs on extracted blocks" }
         flow.* { return "routed netlist" }
         logic.* { return "RTL" }
     }
     if {$config ne "pocketldo"} {
         return "extracted layout"
     }
-    return "schematic, extracted core"
+    return "extracted blocks, schematic buffers"
 }
 
 # signoff's verdict on each row of a configuration, from the table its run leaves, keyed by the

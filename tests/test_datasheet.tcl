@@ -65,7 +65,7 @@ test datasheet-rows {rows of a configuration and its include, in order} -body {
 test datasheet-source {what each row is simulated on} -body {
     list [datasheet::source pocketldo model.tone_atten_db] [datasheet::source clamp_amp clamp_amp_loop.pm_deg] \
         [datasheet::source pocketldo regulate.vout_err_mv]
-} -result {{model, block runs on the extracted core} {extracted layout} {schematic, extracted core}}
+} -result {{model, block runs on extracted blocks} {extracted layout} {extracted blocks, schematic buffers}}
 
 # ---- the run and the outputs
 
@@ -85,7 +85,7 @@ proc datasheet_outputs {folder} {
 test datasheet-run-complete {the synthetic run holds every file the datasheet reads} -body {
     datasheet::check_run [datasheet_case run]
     llength [datasheet::run_files [datasheet_case run]]
-} -result 37
+} -result 47
 
 test datasheet-run-none {no run fails, says how to make one and leaves the table alone} -setup {
     set folder [datasheet_scratch]
