@@ -21,6 +21,11 @@ lbreak vout inp 1e9
 cinject inp inject 1
 vinject inject 0 dc 0 ac 1
 
+* The released gate clamp leaves the nodes between its off switches on junction leakage alone,
+* and with the extracted clamp the 10 mA operating point of one seed (tt, seed 2) failed.
+* 1 pS from every node settles them and moves the loop gain by far less than its print.
+.options rshunt=1e12
+
 .control
 set noaskquit
 
