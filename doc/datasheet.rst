@@ -35,7 +35,7 @@ Every 2.56 us (128 clocks) the sequencer closes S1 and S2 for 20 ns, and C_hold 
 alpha, about 1e-3, of the difference between VSCALE and VH. Between pulses the clamp amplifier
 holds the switches' middle node M at VH through S3, so S2 sees no voltage and leaks nothing. The
 filter's time constant is about T / alpha: 1.43 to 3.23 ms over the corners in the model bench's
-step runs of the extracted core (the block parameter table below), which puts its corner near 50
+step runs of the extracted blocks (the block parameter table below), which puts its corner near 50
 to 110 Hz. The error amplifier follows VH at unity gain and drives a PMOS pass device with the
 150 pF on-chip output capacitor. Its compensation capacitor runs from VOUT into the source of
 the cascode under the pass gate, so the pass gate carries no capacitance to VOUT and follows the
@@ -130,13 +130,13 @@ over the fixed mismatch seeds and reference settings where a row has them. Typ i
 tt, or the median of the tt values where a row runs at several references or seeds there. The
 Status column is signoff's verdict in that run. Stretch rows are printed and gate nothing.
 
-The From column says what each figure is simulated on. "schematic, extracted core" is the whole
-circuit or a block bench with sample_core, clamp_amp and pass_device as their extracted layouts
-(capacitance only, with the pass device's straps as hand-computed resistances) and the other
-blocks as schematics with estimated wire loads. "extracted layout" rows run
-the drawn blocks alone. "model" rows come from the real-number model (model/ldo_model.sv) in
-Icarus, whose parameters the model bench takes at the same corner from runs of the extracted
-core and of the regulation loop.
+The From column says what each figure is simulated on. "extracted blocks, schematic buffers" is
+the whole circuit or a block bench with every analog block as its extracted layout (capacitance
+only, with the pass device's straps as hand-computed resistances and the routes between blocks as
+wire estimates), and the sequencer's four sg13g2_buf_2 buffers as the kit's transistor netlists.
+"extracted layout" rows run one drawn block alone, in its own configuration. "model" rows come from
+the real-number model (model/ldo_model.sv) in Icarus, whose parameters the model bench takes at
+the same corner from runs of the extracted blocks.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the row adds the .noise of the hold state (switches open, VH held)
@@ -150,12 +150,12 @@ Typical curves
 .. figure:: plots/startup.png
 
    Start-up on a 10 us rail ramp at tt, at 0.1 and 10 mA, with RST_N rising at 0 and at 10 us
-   (startup bench, schematic with the extracted core).
+   (startup bench, extracted blocks).
 
 .. figure:: plots/load_step.png
 
    Load steps from 0.1 to 10 mA and back with 1 us edges at the three corners (load_step bench,
-   schematic with the extracted core). The undershoot row judges the dip of the rising edge, the
+   extracted blocks). The undershoot row judges the dip of the rising edge, the
    overshoot row the peak of the falling edge, load_kick any move against an edge's direction and
    load_settle what is left 5 us after each edge.
 
@@ -163,12 +163,12 @@ Typical curves
 
    Loop gain and phase at tt, at 0.1 and 10 mA, broken at the error amplifier's + input with Cc
    left on VOUT, with the phase margin at the crossover and the gain margin at -180 deg marked
-   (loop bench, schematic with the extracted power stage).
+   (loop bench, extracted blocks).
 
 .. figure:: plots/psr.png
 
    Rail to VOUT rejection in the hold state from 1 kHz to 10 MHz at the three corners and both
-   loads (psr bench, schematic with the extracted core).
+   loads (psr bench, extracted blocks).
 
 .. figure:: plots/noise.png
 
@@ -183,26 +183,54 @@ Typical curves
 Layout
 ------
 
-sample_core (56,911 um2, its drawn bounding box) holds S1, S2, S3, the dummies and the bypass
-PMOS in one n-well on CLO with guard rings, C_hold as a 7 x 7 cmim array and the 2.5 pF on VSCALE
-beside it. clamp_amp (3,865 um2, drawn) has its input pair and mirror in a D A B B A D row with
-dummies and a substrate ring. pass_device (118,968 um2, drawn) is the pass PMOS as one column of
-eight 250 um fingers inside n-well and substrate rings, beside C_out as 5 x 4 cmim units, with
-TopMetal straps of 0.072 ohm (VIN) and 0.12 ohm (VOUT) at 100 C. The three drawn blocks take
-179,744 um2. Each has no DRC errors in the kit's KLayout deck and matches LVS. error_amp,
-gate_clamp, ldo_bias, level_shift and trim_divider are not drawn yet.
+Every analog block is drawn, and every whole-circuit figure above is simulated on their
+extractions. The eight cells take 278,051 um2 in their drawn bounding boxes, counting the level
+shifter four times. Each has no DRC errors in the kit's KLayout deck and matches LVS. The areas
+are from the same run as the table.
+
+.. figure:: trim_divider_layout.png
+
+   trim_divider, from layout/trim_divider.tcl: the 31 tap units of 18 x 10.35 um in one column
+   with a dummy at each end, the end sections as eleven equal 7.5 um pieces, the tap tree in one
+   n-well on VREF; 74,432 um2, of which 27,974 um2 rppd bodies.
 
 .. figure:: sample_core_layout.png
 
-   sample_core, from layout/sample_core.tcl.
+   sample_core, from layout/sample_core.tcl: S1, S2, S3, the dummies and the bypass PMOS in one
+   n-well on CLO with guard rings, C_hold as a 7 x 7 cmim array and the 2.5 pF on VSCALE beside
+   it; 56,911 um2.
 
 .. figure:: clamp_amp_layout.png
 
-   clamp_amp, from layout/clamp_amp.tcl.
+   clamp_amp, from layout/clamp_amp.tcl: input pair and mirror in D A B B A D rows with dummies
+   and a substrate ring; 3,865 um2.
+
+.. figure:: error_amp_layout.png
+
+   error_amp, from layout/error_amp.tcl: input pair D A B B A D with dummies, folding sources,
+   cascodes and mirror as A B B A, Cc as two 56 um cmim units beside M8 with the Metal5 plate on
+   VOUT; 20,031 um2.
 
 .. figure:: pass_device_layout.png
 
-   pass_device, from layout/pass_device.tcl.
+   pass_device, from layout/pass_device.tcl: the pass PMOS as one column of eight 250 um fingers
+   inside n-well and substrate rings, beside C_out as 5 x 4 cmim units, with TopMetal straps of
+   0.072 ohm (VIN) and 0.12 ohm (VOUT) at 100 C; 118,968 um2.
+
+.. figure:: ldo_bias_layout.png
+
+   ldo_bias, from layout/ldo_bias.tcl: the beta multiplier's mirrors in two rows of unit fingers
+   with dummies, its rppd as five strips; 2,082 um2.
+
+.. figure:: gate_clamp_layout.png
+
+   gate_clamp, from layout/gate_clamp.tcl: four PMOS and the five-strip rppd sense load over one
+   n-well on VIN; 469 um2.
+
+.. figure:: level_shift_layout.png
+
+   level_shift, from layout/level_shift.tcl: input inverter, hv NMOS inputs, cross-coupled latch
+   and output inverters; 323 um2, four instances.
 
 The sequencer goes through the stock OpenROAD flow on sg13g2_stdcell at 50 MHz, with slow and fast
 Liberty corners and a 5% derate (flow/); the flow rows of the table give its worst slack and its

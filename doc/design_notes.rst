@@ -6,7 +6,10 @@ Every failure met while the design was brought up, with its cause and the fix. F
 schematic throughout. The Layout notes, the crossings and the bench notes that name the drawn core
 use the extracted sample_core and clamp_amp, with every other block on its schematic. The notes
 on attempt 4 of the supply rejection work use the schematic pass device until it was drawn; the
-figures after that, and the pass_device notes under Layout, use its extraction.
+figures after that, and the pass_device notes under Layout, use its extraction. The notes on
+error_amp, ldo_bias, gate_clamp, level_shift and trim_divider under Layout say which blocks were
+drawn in each run. From then on every analog block of the whole circuit is its extraction, and
+only the sequencer's sg13g2_buf_2 buffers are the kit's schematic netlists.
 
 Circuit
 -------
@@ -156,6 +159,18 @@ The trim divider cannot be narrowed to 0.03 mm2
    2.532%, step_max_mv 1.973 mV, heads 2.67%, settled offset -0.46 mV), and the heads reached 2.96%
    at fast_hot. The 18 um string stays, and divider_area stays open at 131,472 um2.
 
+Divider area met with narrower end sections
+   The head rule binds the tap units, not the end sections, whose heads are a small share of a
+   long piece. The 31 units therefore stay 18 um x 10.35 um, and the two end sections keep their
+   resistance at 7.5 um: RT1 is one piece of 267.46 um (9.27 kohm) and the bottom section ten
+   pieces of 264.27 um (91.56 kohm), so all eleven pieces are within 1.2% of each other and are
+   drawn side by side. At 7.5 um a piece measures 34.61 ohm/um plus 9.34 ohm of heads. The string
+   keeps its resistance, so start-up and the output resistance at mid code stay as they were.
+   The rppd bodies take 27,602 um2 in the schematic and 27,974 um2 drawn with the two dummy units,
+   and divider_area now reads the drawn divider in the netlist that each divider run simulates.
+   The step ratio is 1.4506e-3 at tt and code 16 gives 1.2010 V at VSCALE. Figures with the drawn
+   divider are under Layout (Figures that moved with each drawn block).
+
 Level shifter pulse width 11% long at slow_cold
    Cause: OUT was taken from one latch node and OUTB from the other, so one edge carried the input
    inverter's delay twice. Fix: both outputs come from one latch node, and a wider input inverter
@@ -258,6 +273,135 @@ Offset of the drawn clamp
    clamp stays inside that. clamp_offset now judges it: CLO - VH of the extracted clamp in its
    hold-state loop over 30 seeds at tt reads -4.07 to +0.70 mV, a mean of -1.49 mV and a sigma of
    1.16 mV (CI run at 35632c8), within the 2 mV sigma of its budget.
+
+Latch-up spacing in the error amplifier's PMOS row
+   Symptom: the first error_amp drawing had five LU.a errors. Cause: the PMOS row is 50 um tall
+   with its ties only in the ring, which left some p+ up to 30 um from a tie. Fix: a well-tie
+   column after M3 and M4.
+
+Thick-oxide sliver between two rings
+   Symptom: TGO.f, a 0.84 um band of thick oxide between the NMOS and PMOS rings of error_amp.
+   Cause: MASKHINTS_THKOX was set twice, and a second ``property`` call replaces the first. Fix:
+   one thick-oxide box over both rings. In trim_divider the kit's 0.3 um hv well-tie ring grew a
+   0.84 um band by itself, so the tree's well ties there are drawn 0.5 um wide with 0.9 um of well
+   around them.
+
+Error amplifier bench with the pass device off
+   Symptom: error_amp_loop at slow_cold found VOUT at -9.8 V at the operating point, and the
+   margins were void. Cause: a constant 0.1 mA sink lets the solver settle with the pass device
+   off. Fix: the bench load fades out below 0.1 V (a tanh of VOUT), as in noise.sp.
+
+Cc's plate order
+   The kit's LVS takes a MIM's top plate first, so the schematic now lists Cc as COMP, VOUT. The
+   Metal5 plate sits on VOUT and the TopMetal1 plate on COMP, so COMP carries 54 fF of wiring and
+   no bottom-plate capacitance (U4).
+
+A Metal2 pad under its minimum area in ldo_bias
+   Symptom: M2.d at R1's free end. Cause: the pad there was 0.133 um2 against 0.144 um2. Fix: the
+   pad runs on in Metal2. The same rule met the lone via stacks of trim_divider, whose pads are
+   now 0.4 um.
+
+Level shifter latch loaded by its own tracks
+   Symptom: with the first level_shift drawing in the whole circuit, shift_width rose to 2.17% and
+   shift_delay to 1.95 ns. Cause: the latch nodes carried 7.5 to 9.2 fF against the schematic's 1
+   to 1.5 fF estimates, most of it coupling between tracks that swing the opposite way (LATCH to
+   LATCHB 3.1 fF, LATCH to OUTB 2.7 fF). Fix: LATCH runs beside tracks of its own phase and the
+   gate tracks are spaced out, which brought the couplings to 1.9 and 1.3 fF and the figures to
+   2.00% and 1.79 ns. The planted latch fault reads 6.4% at slow_cold on this drawing, against
+   11.1% on the first.
+
+Gate clamp bench one eighth of the pass device
+   Symptom: the first clamp_limit bench limited at 4.5 mA. Cause: the kit's w is a device's total
+   width, so w=250u ng=8 stood in for one finger of the pass device. Fix: w=2000u.
+
+Trim divider units too close for EXTBlock
+   Symptom: 33 EXTB.b errors along the unit column. Cause: the Makefile copies each rppd cell's pSD
+   into EXTBlock, and units at the generator's 0.52 um end spacing leave their pSD 0.16 um apart.
+   Fix: 0.7 um between units.
+
+Trim divider vias on the generator's own
+   Symptom: 76 M2.b and 4 V1.b errors. Cause: the rppd generator already puts Via1 and Metal2 on
+   its heads, and the script's own vias collided with them. Fix: the units are joined in Metal1
+   and Metal2 across the heads, and the tap links leave from that Metal2.
+
+A shorter tap unit is caught by LVS
+   The first planted divider fault drew RU1 7.35 um long instead of 10.35 um. signoff's LVS
+   compares an rppd's W and L within 1% once series pieces are merged, so it failed the fault as
+   "XRU1 ... L=10.35 in the schematic and L=7.35 in the layout", before any row ran. A shorter
+   unit would not move trim_step anyway, because it lowers its own step and raises the others by
+   only its share of the string, about 0.04%. The fault now splits RU16 into two 5.175 um pieces:
+   LVS merges them, while the extraction keeps the second pair of heads (3.9 ohm), and the step from
+   code 15 to 16 grows 2.4 to 2.6%. On a patched copy trim_step read 2.004 to 2.017 mV over the
+   18 runs of the three corners and divider_heads 4.7 to 5.7%.
+
+Figures that moved with each drawn block
+   Each block was tried in the whole circuit alone, with the blocks drawn before it, against the
+   same benches on its schematic, with ``signoff sim`` on a copy of signoff/pocketldo.toml that
+   listed its layout, ``--samples 0`` unless a row's seeds are named.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 14 36 25 25
+
+      * - block
+        - figure
+        - schematic
+        - extracted
+      * - error_amp
+        - phase margin at tt, slow_cold, fast_hot
+        - 86.36, 87.52, 84.54 deg
+        - 86.17, 87.36, 84.30 deg
+      * - error_amp
+        - gain margin, loop_level (worst corner)
+        - 17.66 dB, -12.37 dB
+        - 17.77 dB, -12.43 dB
+      * - error_amp
+        - ea_load_offset, 30 seeds at tt
+        - 1.604 mV (seed 7)
+        - 1.225 mV (seed 30)
+      * - error_amp
+        - rejection at 100 kHz, tt, slow_cold, fast_hot
+        - 42.86, 41.42, 43.61 dB
+        - 41.75, 40.33, 42.55 dB
+      * - error_amp
+        - load_step at tt: undershoot, overshoot, kick
+        - 30.93, 31.32, 1.16 mV
+        - 31.33, 32.84, 0.72 mV
+      * - ldo_bias
+        - bias_startup at tt, slow_cold, fast_hot
+        - 9.25 us worst (slow_cold)
+        - 7.42, 9.21, 5.91 us
+      * - level_shift
+        - shift_width, shift_delay (worst corner)
+        - 1.22%, 1.47 ns
+        - 2.00%, 1.79 ns
+      * - level_shift
+        - hold_gap_open, hold_gap_close (least)
+        - 19.9, 19.8 ns
+        - 20.25, 20.18 ns
+      * - gate_clamp
+        - clamp_engaged at tt, slow_cold, fast_hot
+        - 1.18 mV worst (fast_hot)
+        - 0.14, 0.52, 1.18 mV
+      * - trim_divider
+        - trim_range, trim_step, 6 seeds (worst corner)
+        - 2.5283%, 1.9658 mV
+        - 2.5283%, 1.9655 mV
+      * - trim_divider
+        - startup at slow_cold, tt
+        - 15.40, 11.92 us
+        - 15.25, 11.80 us
+      * - trim_divider
+        - vout_trimmed, untrimmed_spread at tt
+        - 1.631, 13.48 mV
+        - 1.634, 13.47 mV
+
+   The offset over seeds fell because the schematic's m copies share one mismatch draw, while
+   each drawn finger draws its own. The shifter's width error rose with its drawn latch wiring
+   (above). The others moved by less than their run-to-run spread. A whole-circuit transient
+   took 5 to 11% longer with the extracted error amplifier (regulate 88 to 90 s against 94 to
+   98 s at tt, under the same machine load), and startup at slow_cold 170 s against 165 s with the
+   three small cells drawn.
 
 Simulation and benches
 ----------------------

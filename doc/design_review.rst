@@ -136,8 +136,8 @@ Review of the first circuit
 ---------------------------
 
 The landed whole circuit was read again at its corners, netlists and CI run logs, with a few cases
-simulated. Cases T1 to T10 were mended in the circuit or the benches. T11 is open, for the
-reason in its row. Figures are from ``signoff sim`` on the extracted sample_core and clamp_amp unless
+simulated. Cases T1 to T10 were mended in the circuit or the benches, and T11 once the divider
+was drawn. Figures are from ``signoff sim`` on the extracted sample_core and clamp_amp unless
 marked schematic.
 
 .. list-table::
@@ -221,12 +221,13 @@ marked schematic.
    * - T11
      - The trim divider's 18 um rppd string takes 0.127 mm2.
      - medium
-     - Not mended. The head rule sets a unit's length, so a string within 0.03 mm2 is at most about
-       4 um wide and has 48 kohm at mid code instead of 10 kohm. With tree switches up to 64 um
-       such strings missed startup at slow_cold, and with 128 um regulate gave no figure (design
-       notes). The string stays 18 um wide, now with 10.35 um units for the head rule:
-       131,472 um2.
-     - ``divider_area`` at every corner, open in signoff/pending.
+     - Narrowing the whole string failed: the head rule sets a unit's length, so a string within
+       0.03 mm2 is at most about 4 um wide with 48 kohm at mid code, and such strings missed
+       startup at slow_cold (design notes). Mended with narrower end sections at the same
+       resistance: the 31 units stay 18 um x 10.35 um, and the end sections are eleven equal
+       pieces 7.5 um wide, so the string keeps its impedance. 27,974 um2 drawn.
+     - ``divider_area`` on the drawn divider at every corner; ``startup``, ``trim_range`` and
+       ``trim_step``.
 
 Review of the third-step plan
 -----------------------------
@@ -275,7 +276,8 @@ new user's reading of the project added V1 to V3.
        with no wire estimate.
      - medium
      - Cc is inside error_amp, from VOUT to COMP beside M8, so COMP stays inside one leaf.
-     - ``loop`` at 10 mA; the drawn error_amp of the next step keeps Cc beside M8.
+     - ``loop`` at 10 mA on the drawn error_amp, whose Cc sits beside M8 with its Metal5 plate on
+       VOUT; ``error_amp_phase_margin`` in signoff/error_amp.toml.
    * - U5
      - Seeded loop and load-step runs and a pass device of 200 extracted fingers add to a CI run
        that already took 900 to 1500 s.
@@ -301,3 +303,68 @@ new user's reading of the project added V1 to V3.
      - The README names the clean-clone CI run behind its table (commit, date, time) and its
        verdict and open items beside it.
      - none needed
+
+Review of the fifth to seventh steps
+------------------------------------
+
+The plan for the two-stage loop, the chopped first stage and the drawn macro was read against the
+landed netlists, the design notes and the figures, by reading and hand calculation. The plan was
+corrected for each finding before any of that work began. Those steps are not built yet, so W1 to
+W6 are covered by no run today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - An SSF whose follower drain drives PG through a gain stage cannot span PG's range (0.5 V at
+       10 mA and slow_cold to VIN - 0.38 V at 0.1 mA), and a common-source stage there makes the
+       local loop positive.
+     - high
+     - The follower's drain current is folded into PG through an NMOS common-gate device, PG loaded
+       by a PMOS source on a VIN diode.
+     - Not covered yet: the two-stage loop is not built.
+   * - W2
+     - A fixed r1-c1 in the SSF cannot serve both loads, because the pass device's gm moves about
+       100 times from 0.1 to 10 mA.
+     - high
+     - r1 as a MOS resistor from a sense copy of the pass current, about 1/sqrt(gm_p).
+     - Not covered yet: the two-stage loop is not built.
+   * - W3
+     - The notch's charge share adds a pole near f_ch ln(1.5)/(2 pi) and up to a period of delay,
+       which a 50 kHz outer crossover cannot carry, and .ac freezes the notch.
+     - high
+     - Chopping at 781.25 kHz, outer crossover at most 15 kHz at the fastest corner, the notch
+       transparent until BYP releases, the outer margin read from a transient step or a
+       discrete-time model.
+     - Not covered yet: the chopped stage is not built.
+   * - W4
+     - With the sequencer outside the macro, EN low while the sequencer runs sinks VH through a dead
+       clamp amplifier, and at EN rising the bypass is already released.
+     - high
+     - The sequencer's routed block sits inside the drawn macro, with EN gating its reset.
+     - Not covered yet: the macro is not drawn.
+   * - W5
+     - PGOOD at -5% clears on load steps that meet the undershoot row, and a VREF-referred rising
+       threshold may never rise on a trimmed part.
+     - medium
+     - The falling edge is filtered for 2 us in logic, rising needs the start-up count and the
+       comparator, and the comparator is referred to VSCALE.
+     - Not covered yet: PGOOD is not built.
+   * - W6
+     - VOUT rings for about three cycles at 25 to 30 MHz at the start of the 0.1 to 10 mA edge, the
+       large-signal face of the current buffer's pole pair.
+     - medium
+     - The load-step bench prints the ringing it sees, and the two-stage loop is judged on it.
+     - Not covered yet: the two-stage loop is not built.
+   * - W7
+     - The README and the design notes named different designs for the last run of the crossings.
+     - low
+     - One statement, from the run that was made: the crossings were run again with every block
+       drawn, and both documents name that run.
+     - ``make crossings`` (doc/design_notes.rst, Crossings of the ranges).

@@ -261,27 +261,38 @@ scripts/measure.tcl works out from them:
 
 ## Drawn blocks
 
-sample_core, clamp_amp and pass_device are drawn by one Magic script each (layout/), with the
-kit's device generators. `make layout` writes their GDS into build/layout, where a short KLayout
-step adds the EXTBlock and nSD layers that Magic leaves off rhigh and rppd. Each has an analog
-configuration (signoff/sample_core.toml, signoff/clamp_amp.toml, signoff/pass_device.toml) with
-DRC, LVS, extraction and one row on the block, and signoff/pocketldo.toml simulates their
-extracted netlists in every row. error_amp, gate_clamp, ldo_bias, level_shift and trim_divider
-are still schematics with estimated wire loads, and so are the sequencer's sg13g2_buf_2 buffers.
+Every analog block is drawn by one Magic script (layout/), with the kit's device generators.
+`make layout` writes their GDS into build/layout, where a short KLayout step adds the EXTBlock and
+nSD layers that Magic leaves off rhigh and rppd. Each block has an analog configuration
+(signoff/BLOCK.toml) with DRC, LVS, extraction and one row on the block, and signoff/pocketldo.toml
+simulates the extracted netlists of all eight in every whole-circuit row. What is still not drawn
+is the sequencer's four sg13g2_buf_2 buffers, which run as the kit's transistor netlists, and the
+routes between blocks, which spice/ldo_analog.spice and spice/ldo_top.spice carry as wire
+estimates with their lengths.
 
-| cell | contents | area (drawn bounding box) |
-|---|---|---|
-| sample_core | S1, S2, S3, dummies and bypass PMOS in one n-well on CLO with guard rings; C_hold as a 7 x 7 cmim array, the 2.5 pF on VSCALE beside it; rhigh reached at both ends | 56,911 um2 |
-| clamp_amp | input pair and PMOS mirror as D A B B A D with dummies, tail split around its bias device, substrate ring, 36 x 36 um cmim | 3,865 um2 |
-| pass_device | pass PMOS as one column of 8 fingers of 250 um (8 extracted devices), n-well and substrate rings; C_out as 5 x 4 cmim units of 70.7 um; VIN and VOUT straps of TopMetal1 and TopMetal2, 0.072 and 0.12 ohm at 100 C | 118,968 um2 |
-| total | | 179,744 um2 |
+| cell | contents | row of its own configuration | area (drawn bounding box) |
+|---|---|---|---|
+| trim_divider | 31 tap units of 18 x 10.35 um in one column with a dummy at each end, the end sections as eleven equal 7.5 um pieces side by side, the tap tree in two columns in one n-well on VREF, the five inverters below it | divider_step | 74,432 um2, of which rppd bodies 27,974 um2 |
+| sample_core | S1, S2, S3, dummies and bypass PMOS in one n-well on CLO with guard rings; C_hold as a 7 x 7 cmim array, the 2.5 pF on VSCALE beside it; rhigh reached at both ends | hold_offset_core | 56,911 um2 |
+| clamp_amp | input pair and PMOS mirror as D A B B A D with dummies, tail split around its bias device, substrate ring, 36 x 36 um cmim | clamp_amp_phase_margin | 3,865 um2 |
+| error_amp | input pair D A B B A D with dummies, M3/M4, M7/M8 and M9/M10 as A B B A, bias units in one row of equal fingers, NMOS rows in a substrate ring and PMOS rows in an n-well ring; Cc as two 56 um cmim units beside M8, the Metal5 plate on VOUT | error_amp_phase_margin | 20,031 um2 |
+| pass_device | pass PMOS as one column of 8 fingers of 250 um (8 extracted devices), n-well and substrate rings; C_out as 5 x 4 cmim units of 70.7 um; VIN and VOUT straps of TopMetal1 and TopMetal2, 0.072 and 0.12 ohm at 100 C | pass_drop | 118,968 um2 |
+| ldo_bias | mirror rows D N2 N2 N2 N2 N1 N2 N2 N2 N2 D and D O1 O1 P1 P2 O2 O1 O1 D, the rppd as five equal strips | bias_start_time | 2,082 um2 |
+| gate_clamp | sense switch, sense device, second switch and diode in one n-well on VIN, the rppd sense load as five strips over it | clamp_limit | 469 um2 |
+| level_shift | input inverter on VDDL, hv NMOS inputs, cross-coupled latch and output inverters, latch nodes kept beside tracks of their own phase; four instances | shift_pulse_width | 323 um2 each |
+| total | eight cells, four level shifters | | 278,051 um2 |
 
 Extraction is capacitance only, so the pass device's straps enter spice/ldo_analog.spice as
 hand-computed resistances, and VOUT is sensed and loaded at the far end of its strap.
 
+![trim_divider](doc/trim_divider_layout.png)
 ![sample_core](doc/sample_core_layout.png)
 ![clamp_amp](doc/clamp_amp_layout.png)
+![error_amp](doc/error_amp_layout.png)
 ![pass_device](doc/pass_device_layout.png)
+![ldo_bias](doc/ldo_bias_layout.png)
+![gate_clamp](doc/gate_clamp_layout.png)
+![level_shift](doc/level_shift_layout.png)
 
 ## Model and datasheet
 
