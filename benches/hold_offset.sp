@@ -3,7 +3,10 @@ sample_core with clamp_amp, settled hold offset from +-10 mV starts, gates throu
 
 .param period=2.56u tstart=1u vh_start=1.2
 * The drift per pulse is a few uV. The settled offset moved 5 uV from reltol 1e-5 to 1e-6.
-.options reltol=1e-5 vntol=1e-9 method=gear
+* The extracted divider's coupling capacitance fills the matrix, and ngspice's default sparse
+* solver took 630 s at slow_cold; KLU takes about 100 s and moves the settled offsets by at most
+* 0.07 mV, which is 0.06 uV of drift a period divided by alpha.
+.options reltol=1e-5 vntol=1e-9 method=gear klu
 
 * One filter path as it sits in the macro: the kit's buffers on VDDL and the level shifters on the
 * gates, the clamp biased by its own ldo_bias, and the wiring of ldo_analog. vos is an offset forced
