@@ -508,6 +508,60 @@ Block bench 1.2 mV away from the whole circuit
    two gate drives differ by only 0.05 mV, and the drawn core reads -0.46 mV in hold_offset
    against -0.42 mV in regulate at tt.
 
+One loop seed without an operating point
+   Symptom: in the first CI run with every block drawn, loop at tt with seed 2 had no figure. The
+   10 mA operating point failed in gmin stepping and then in ngspice's transient fallback. Cause:
+   the released gate clamp leaves the nodes between its off switches on junction leakage alone,
+   and the extracted clamp's node reported a singular matrix. Fix: ``.options rshunt=1e12`` in the
+   loop bench, 1 pS from every node. The seeded loop rows then had all 18 figures, and the
+   unseeded figures were unchanged to four digits (phase margin 84.331 deg at fast_hot, gain
+   margin 17.732 dB at tt, loop_level -12.430 dB at slow_cold).
+
+CI time with every block extracted
+   Symptom: the first clean-clone CI run with every block drawn took 1903 s against 1800 s, and
+   ``signoff run signoff/pocketldo.toml`` 1750 s of it. Causes: two. hold_offset at slow_cold ran
+   622 s, alone at the end, because the extracted divider's 715 capacitors, most of them coupling
+   between the tap tree, the trim lines and VSCALE, fill the matrix, and ngspice's default sparse
+   solver slows with it. A 6 us cut of the slow_cold deck took 152 s with the extracted divider,
+   70 s with its coupling capacitors moved to ground, and 67 s with the schematic divider. The
+   second cause was the split-unit fault, listed in pocketldo.toml as well: a fault's rows rerun
+   one run after another, so its 18 divider runs took 531 s. Moving hold_offset to the head of the
+   bench list did nothing, because signoff starts runs in the order of the rows that use them, the
+   locked rows first. Fixes: hold_offset runs with KLU, which took 92 s for the whole slow_cold
+   deck against 631 s, and the fault stays in signoff/trim_divider.toml alone, where its divider
+   runs take 15 s. KLU moved the settled offsets by 0.005 to 0.072 mV over the corners (for
+   example -0.660 to -0.642 mV at slow_cold), which is 0.06 uV or less of drift a period divided
+   by alpha. On regulate and load_step KLU saved nothing (97 s against 92 s, 55 s against 51 to
+   59 s), so they keep the default. The clean-clone run at 6964467 then took 1112 s.
+
+   .. list-table:: Whole-circuit runs in CI, run folders' file times with eight runs on 8 cores
+      :header-rows: 1
+
+      * - bench
+        - 7092de2, three blocks drawn
+        - 6964467, every block drawn
+      * - regulate
+        - 76 to 78 s
+        - 117 to 137 s
+      * - trim, two transients
+        - 165 to 220 s
+        - 203 to 270 s
+      * - load_step
+        - 39 to 50 s
+        - 45 to 67 s
+      * - startup, four transients
+        - 164 to 182 s
+        - 159 to 164 s
+      * - hold_offset
+        - 126 to 190 s (35632c8)
+        - 128 to 135 s, with KLU
+      * - divider
+        - 14 s
+        - 18 to 41 s
+      * - ``signoff run signoff/pocketldo.toml``
+        - 863 s
+        - 959 s
+
 Other tool behaviour met
    vlnggen names its library after a source ending in .v, so the Makefile links ldo_seq.sv as
    ldo_seq.v. Two d_cosim instances of one library in one simulation crash ngspice 45, so a deck
@@ -532,7 +586,89 @@ The three sign-off corners leave out four crossings that the ranges allow: ss at
 with wcs resistors and capacitors at 100 C and 1.98 V (ff_wcs), and ss transistors with bcs
 passives at -20 C and 1.62 V (ss_bcs). ``make crossings`` runs each block's shortest bench and every
 whole-circuit bench there in one go (crossings/crossings.toml, which adds the four corners to
-signoff/pocketldo.toml). The figures below are from that run, with sample_core and clamp_amp
+signoff/pocketldo.toml), with no mismatch seeds.
+
+The last run was made on the design of the clean-clone CI run at 6964467, with every analog block
+drawn and extracted, on 2026-12-24 (about 8 minutes on 8 cores). Every bench ran to its end at
+every crossing, and every row that the run judges was met:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 30 38
+
+   * - block
+     - bench
+     - figure and limit
+     - worst crossing
+   * - trim_divider
+     - divider
+     - range_pct at least 2.5, step_max_mv at most 2, divider_area
+     - 2.519% at ff_hot_low, 1.966 mV at ff_wcs, 27,974 um2
+   * - sample_core
+     - hold_offset
+     - settled offset within 1.65 mV, with -6 and +6 mV clamp offset within 3.65 mV
+     - -1.086, -1.875 mV at ss_cold_high, +0.678 mV at ff_hot_low
+   * - clamp_amp
+     - clamp_loop
+     - pm_deg at least 45
+     - 81.1 deg at ff_hot_low
+   * - error_amp, pass_device
+     - loop
+     - phase margin, gain margin, loop_level, crossings, buffer_gm_ratio
+     - 84.4 deg at ff_hot_low, 16.6 dB at ss_cold_high, -12.39 dB and 4.17 at ff_wcs, one crossing
+   * - error_amp
+     - ea_offset
+     - load_offset_mv, no seeds (the row's 2 mV is judged at tt with 30 seeds)
+     - 2.16 mV at ff_hot_low, over 2 mV; listed in signoff/pending (below)
+   * - gate_clamp
+     - clamp_engaged
+     - vout_err_mv at most 12
+     - 1.07 mV at ff_wcs
+   * - ldo_bias
+     - bias_start
+     - start_us at most 50
+     - 9.19 us at ss_bcs
+   * - level_shift
+     - shift_gap
+     - gaps at least 5 ns, delay at most 5 ns, width error at most 5%, ramp
+     - 20.26 and 20.18 ns, 1.77 ns at ss_bcs, 2.42% at ff_hot_low
+   * - whole circuit
+     - regulate
+     - vout_err_mv at most 12 and 30, ripple at most 0.5 mV
+     - 3.70 mV at ff_hot_low, 0.008 mV at ss_cold_high
+   * - whole circuit
+     - trim
+     - vout_err_mv at most 6 at both reference limits, untrimmed spread
+     - 2.09 mV at ss_cold_high with VREF 1.3365 V, 14.1 mV at ff_wcs
+   * - whole circuit
+     - load_step
+     - undershoot 80 mV, overshoot 60 mV, kick 10 mV, settling 5 mV
+     - 36.9 and 40.2 mV at ff_hot_low, 3.9 mV at ff_wcs, 0.002 mV
+   * - whole circuit
+     - startup
+     - settle_us at most 50
+     - 15.3 us at ss_cold_high
+   * - whole circuit
+     - psr, noise
+     - rail rejection at least 25 dB; noise stretch row
+     - 40.7 dB at ss_cold_high (23.9 dB at 1 MHz, ff_hot_low), 39.7 uVrms at ff_wcs
+   * - model
+     - model
+     - tone_atten_db at least 20, tau_error_pct at most 10
+     - 26.1 dB at ff_hot_low, 1.29% at ff_wcs
+
+The load-dependent offset of the error amplifier is the one figure over a limit. At ff_hot_low
+the unseeded change of VOUT - VH from 0.1 to 10 mA is 2.16 mV (2.40 mV at 0.1 mA, 0.24 mV at
+10 mA) against the 2 mV that ea_load_offset holds at tt over 30 seeds. The schematic amplifier
+gives 2.17 mV there too, so the drawing did not cause it. At 0.1 mA PG sits 0.38 V under the
+1.62 V rail, which leaves the output branch's PMOS cascode little headroom at 100 C, and the
+folding branches no longer balance. It stays listed in signoff/pending until the two-stage loop
+replaces this amplifier. The runs below were made on earlier designs and are kept as records.
+
+Earlier runs
+~~~~~~~~~~~~
+
+The figures below are from the first run, with sample_core and clamp_amp
 extracted and the other blocks on the schematic, no mismatch seeds, on the design of the
 clean-clone CI run of 1492 s (10.35 um divider units, Cc on PG), with the model bench added to the
 list. Every bench ran to its end at every crossing.

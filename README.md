@@ -39,91 +39,99 @@ need no slew help on PG.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 7092de2, on
-2026-12-23, which took 946 s on 8 cores and closed with 150 passed, 0 failed (`signoff run
-signoff/pocketldo.toml` 863 s of that, its planted faults 91 s). Its verdicts: signoff/clamp_amp.toml, signoff/sample_core.toml and
-signoff/pass_device.toml end SIGNOFF PASS, and signoff/pocketldo.toml ends SIGNOFF OPEN, because
-its one failing row, divider_area, is on the list of open items (signoff/pending). That list also
-holds the CPU budget of the plan, two rows on Magic's extraction and the five blocks not drawn
-yet. No release can be cut while it does.
+The figures below come from one run of `.ci/run` on a clean clone of commit 6964467, on
+2026-12-24, which took 1112 s on 8 cores and closed with 164 passed, 0 failed (`signoff run
+signoff/pocketldo.toml` 959 s of that, its planted faults 78 s). All nine configurations in
+signoff/ end SIGNOFF PASS. The list of open items (signoff/pending) still holds the CPU budget of
+the plan, two rows on Magic's extraction, the error amplifier's load offset at one crossing and
+the three leaves of the later loop (ea_quiet, ssf, sc_notch) that are not built yet, so no release
+can be cut.
 
-sample_core, clamp_amp and pass_device are simulated as their extracted layouts (capacitance
-only) in every row, with the pass device's straps as hand-computed resistances, and every other
-block as its schematic with estimated wire loads. signoff labels such a mixed run "on the
-schematic" because some cells are not drawn yet. Each figure is the worst over the tt, slow_cold
-and fast_hot corners unless a row names fewer, and over the fixed mismatch seeds where a row has
-them.
+Every analog block is simulated as its extracted layout (capacitance only) in every row, with the
+pass device's straps as hand-computed resistances and the routes between blocks as wire estimates.
+The sequencer's four sg13g2_buf_2 buffers are the kit's transistor netlists, so signoff labels the
+whole-circuit rows "on the schematic". Each figure is the worst over the tt, slow_cold and
+fast_hot corners unless a row names fewer, and over the fixed mismatch seeds where a row has them.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| function_typ: untrimmed VOUT error at code 16 | at most 12 mV | 1.45 mV | tt |
-| function: the same at every corner | at most 30 mV | 3.87 mV | fast_hot |
-| vout_trimmed: VOUT error after trim, reference at -1% and +1% | at most 6 mV | 2.03 mV | fast_hot, VREF 1.3635 V |
-| vout_trimmed_mismatch: the same with 6 seeds at tt | at most 6 mV | 1.89 mV | seed 3, VREF 1.3635 V |
-| untrimmed_spread (stretch) | at most 30 mV | 13.8 mV | fast_hot, VREF 1.3635 V |
-| trim_range, 6 seeds | at least 2.5% | 2.528% | slow_cold, seed 6 |
+| function_typ: untrimmed VOUT error at code 16 | at most 12 mV | 1.54 mV | tt |
+| function: the same at every corner | at most 30 mV | 3.93 mV | fast_hot |
+| vout_trimmed: VOUT error after trim, reference at -1% and +1% | at most 6 mV | 2.24 mV | slow_cold, VREF 1.3365 V |
+| vout_trimmed_mismatch: the same with 6 seeds at tt | at most 6 mV | 1.55 mV | seed 5, VREF 1.3365 V |
+| untrimmed_spread (stretch) | at most 30 mV | 13.9 mV | fast_hot, VREF 1.3635 V |
+| trim_range, 6 seeds | at least 2.5% | 2.528% | slow_cold, seed 2 |
 | trim_step, 6 seeds | at most 2 mV | 1.966 mV | fast_hot, seed 1 |
 | tone_rejection: 2 kHz on VREF at VOUT, on the model | at least 20 dB | 26.19 dB | fast_hot |
-| ripple at the sampling rate | at most 0.5 mV | 0.005 mV | fast_hot |
-| undershoot, 0.1 to 10 mA in 1 us | at most 80 mV | 34.9 mV | fast_hot |
-| phase_margin, 0.1 and 10 mA | at least 45 deg | 84.5 deg | fast_hot |
-| startup, 10 us rail ramp to within 1% | at most 50 us | 15.4 us | slow_cold |
-| quiescent current at 0.1 mA | at most 120 uA | 56.5 uA | tt |
-| psr_100k (stretch), hold state | at least 25 dB | 41.5 dB | slow_cold |
-| noise (stretch), .noise of the hold state plus kT/C, an estimate | at most 60 uVrms | 38.5 uVrms | fast_hot |
+| ripple at the sampling rate | at most 0.5 mV | 0.004 mV | slow_cold |
+| undershoot, 0.1 to 10 mA in 1 us | at most 80 mV | 35.8 mV | fast_hot |
+| phase_margin, 0.1 and 10 mA | at least 45 deg | 84.3 deg | fast_hot |
+| startup, 10 us rail ramp to within 1% | at most 50 us | 15.0 us | slow_cold |
+| quiescent current at 0.1 mA | at most 120 uA | 56.0 uA | tt |
+| psr_100k (stretch), hold state | at least 25 dB | 40.3 dB | slow_cold |
+| noise (stretch), .noise of the hold state plus kT/C, an estimate | at most 60 uVrms | 38.6 uVrms | fast_hot |
 | model_tau: model against the switched extracted filter | at most 10% | 0.81% | fast_hot |
 | clamp_phase_margin | at least 45 deg | 80.9 deg | fast_hot |
-| bias_startup | at most 50 us | 9.25 us | slow_cold |
+| bias_startup | at most 50 us | 9.21 us | slow_cold |
 | logic_bench, logic_reset (Icarus) | 0 | 0, 0 | no corners |
 | flow_slack, flow_violations (routed, slow and fast Liberty, 5% derate) | at least 0 ns, 0 | 0.171 ns, 0 | hold at the fast corner |
 
-The project's own rows, from the design reviews:
+The project's own rows, from the design reviews, and the row of each block's own configuration:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| hold_offset_charge: settled VH - VSCALE | within 1.65 mV | -0.59 mV | slow_cold |
+| hold_offset_charge: settled VH - VSCALE | within 1.65 mV | -0.64 mV | slow_cold |
 | hold_offset_clamp_low, clamp offset forced to -6 mV | within 3.65 mV | -1.31 mV | slow_cold |
 | hold_offset_clamp_high, +6 mV | within 3.65 mV | +0.24 mV | fast_hot |
 | clamp_offset: the drawn clamp's offset, 30 seeds at tt | within 6 mV | -4.07 mV | seed 27 |
-| hold_gap_open, hold_gap_close | at least 5 ns | 19.9, 19.8 ns | slow_cold |
-| shift_delay, shift_width | at most 5 ns, 5% | 1.47 ns, 1.22% | slow_cold, fast_hot |
+| hold_gap_open, hold_gap_close | at least 5 ns | 20.3, 20.2 ns | slow_cold |
+| shift_delay, shift_width | at most 5 ns, 5% | 1.79 ns, 2.00% | slow_cold, fast_hot |
 | shift_ramp | 1 | 1 | every corner |
-| overshoot, 10 to 0.1 mA in 1 us | at most 60 mV | 36.7 mV | fast_hot |
-| load_kick: VOUT against an edge's direction | at most 10 mV | 1.7 mV | slow_cold |
+| overshoot, 10 to 0.1 mA in 1 us | at most 60 mV | 38.7 mV | fast_hot |
+| load_kick: VOUT against an edge's direction | at most 10 mV | 1.1 mV | slow_cold |
 | load_settle: from 5 us after each edge | at most 5 mV | 0.001 mV | tt |
-| undershoot, overshoot, load_kick, load_settle, 6 seeds at tt | 80, 60, 10, 5 mV | 31.6, 32.7, 2.2, 0.001 mV | seeds 1, 5, 1, 1 |
-| gain_margin, 0.1 and 10 mA | at least 10 dB | 17.6 dB | tt, 10 mA |
+| undershoot, overshoot, load_kick, load_settle, 6 seeds at tt | 80, 60, 10, 5 mV | 31.8, 34.6, 1.2, 0.001 mV | seeds 6, 5, 3, 2 |
+| gain_margin, 0.1 and 10 mA | at least 10 dB | 17.7 dB | tt |
 | loop_level: largest loop gain beyond 4 x crossover | at most -10 dB | -12.4 dB | slow_cold |
 | loop_crossings | 1 | 1 | every corner |
-| buffer_gm_ratio: gm of the cascode under PG over the input device's | at least 3.2 | 4.27 | slow_cold |
-| phase_margin, gain_margin, loop_level, 6 seeds at every corner | 45 deg, 10 dB, -10 dB | 84.4 deg, 17.3 dB, -12.3 dB | fast_hot, tt, slow_cold |
-| rail_rejection: psr_100k held as a project row | at least 25 dB | 41.5 dB | slow_cold |
-| ea_load_offset, 30 seeds | at most 2 mV | 1.60 mV | tt, seed 7 |
-| clamp_engaged: VOUT error at 10 mA with the gate clamp on | at most 12 mV | 1.18 mV | fast_hot |
-| divider_area: the divider's rppd bodies | at most 30,000 um2 | 131,472 um2, missed | every corner |
+| buffer_gm_ratio: gm of the cascode under PG over the input device's | at least 3.2 | 4.24 | slow_cold |
+| phase_margin, gain_margin, loop_level, 6 seeds at every corner | 45 deg, 10 dB, -10 dB | 84.1 deg, 17.5 dB, -12.4 dB | fast_hot, tt, slow_cold |
+| rail_rejection: psr_100k held as a project row | at least 25 dB | 40.3 dB | slow_cold |
+| ea_load_offset, 30 seeds | at most 2 mV | 1.38 mV | tt, seed 20 |
+| clamp_engaged: VOUT error at 10 mA with the gate clamp on | at most 12 mV | 1.17 mV | fast_hot |
+| divider_area: the drawn divider's rppd bodies | at most 30,000 um2 | 27,974 um2 | every corner |
 | divider_heads: head share of the worst divider section | at most 3% | 2.95% | fast_hot |
-| clamp_amp_phase_margin (signoff/clamp_amp.toml, drawn clamp alone) | at least 45 deg | 80.8 deg | fast_hot |
+| divider_step (signoff/trim_divider.toml, drawn divider alone, 6 seeds) | at most 2 mV | 1.966 mV | fast_hot, seed 1 |
 | hold_offset_core (signoff/sample_core.toml, drawn core and clamp) | within 1.65 mV | -0.97 mV | slow_cold |
+| clamp_amp_phase_margin (signoff/clamp_amp.toml, drawn clamp alone) | at least 45 deg | 80.8 deg | fast_hot |
+| error_amp_phase_margin (signoff/error_amp.toml, drawn amplifier and pass device) | at least 45 deg | 85.3 deg | fast_hot |
 | pass_drop (signoff/pass_device.toml, drawn power stage with Magic's resistance network) | at most 420 mV | 270.7 mV | slow_cold |
+| bias_start_time (signoff/ldo_bias.toml, drawn bias alone) | at most 15 us | 9.21 us | slow_cold |
+| clamp_limit (signoff/gate_clamp.toml, pass current allowed with VOUT at 0 V) | 15 to 60 mA | 32.3 to 35.3 mA | slow_cold, fast_hot |
+| shift_pulse_width (signoff/level_shift.toml, drawn shifter alone) | at most 5% | 2.41% | fast_hot |
 
-The rejection at 1 MHz, printed and judged by no row, is 24.1 dB worst (slow_cold). The loop
-crosses over at 405 to 618 kHz at 0.1 mA and 807 kHz to 1.18 MHz at 10 mA.
+The rejection at 1 MHz, printed and judged by no row, is 22.7 dB worst (slow_cold). The loop
+crosses over at 402 to 613 kHz at 0.1 mA and 803 kHz to 1.18 MHz at 10 mA.
 
-The three drawn cells have zero DRC errors in the kit's KLayout deck and match LVS. Five planted
+The eight drawn cells have zero DRC errors in the kit's KLayout deck and match LVS. Six planted
 faults are caught in CI:
 
 | fault (tests/faults/) | slip | caught by |
 |---|---|---|
-| level_shift_strong_latch | level-shifter latch sized four times too strong | shift_width, 10.5% at slow_cold |
+| level_shift_strong_latch | the level shifter's latch PMOS drawn 2 um wide instead of 0.5 um, in layout and schematic | shift_width, 6.41% at slow_cold |
 | hold_cap_columns | C_hold drawn three units wide instead of seven | tone_rejection through the model's block runs, 18.9 dB at fast_hot |
 | clamp_amp_pair_gate | a clamp-amplifier finger's gate contact on the wrong track | LVS |
 | ldo_seq_hold_window | the sequencer's hold window taken from the counts after the edge | logic_bench, 54 failures |
-| cc_on_pass_gate | the compensation capacitor back on PG | rail_rejection, 12.2 dB at slow_cold |
+| cc_on_pass_gate | Cc's top plates on the PG track instead of COMP, in layout and schematic | rail_rejection, 12.0 dB at slow_cold |
+| divider_short_unit | tap unit RU16 drawn as two 5.175 um pieces, which LVS merges back into one | divider_step (signoff/trim_divider.toml), 2.017 mV at fast_hot |
 
-The four crossings of the ranges that the corners leave out were last run with `make crossings`
-on the design with Cc on PG; that record is in doc/design_notes.rst and was not repeated on this
-design. The datasheet (doc/datasheet.rst) lists every row with its least, typical and greatest
-value, made from the same run.
+The four crossings of the ranges that the corners leave out were run with `make crossings` on
+this design, with every block drawn; doc/design_notes.rst has that run. Every row it judges was
+met there, and one figure outside CI's rows is over a limit: the error amplifier's unseeded load
+offset at ff_hot_low, 2.16 mV against the 2 mV that ea_load_offset holds at tt, which is listed in
+signoff/pending. The datasheet
+(doc/datasheet.rst) lists every row with its least, typical and greatest value, made from the
+same CI run.
 
 ## Ports and operating rules
 
@@ -190,34 +198,38 @@ sign-off", since only `signoff run` signs off.
 
 | bench | configuration | what it simulates | time at one corner |
 |---|---|---|---|
-| regulate | pocketldo | whole circuit at code 16, 0.1 then 10 mA in one 87 us transient | 76 to 78 s |
-| trim | pocketldo | the tester's trim procedure, two whole-circuit transients | 165 to 220 s |
-| load_step | pocketldo | 0.1 to 10 mA and back with 1 us edges | 39 to 50 s |
-| startup | pocketldo | 10 us rail ramp, RST_N rising at 0 or 10 us, both loads (four transients) | 164 to 182 s |
+| regulate | pocketldo | whole circuit at code 16, 0.1 then 10 mA in one 87 us transient | 117 to 137 s |
+| trim | pocketldo | the tester's trim procedure, two whole-circuit transients | 203 to 270 s |
+| load_step | pocketldo | 0.1 to 10 mA and back with 1 us edges | 45 to 67 s |
+| startup | pocketldo | 10 us rail ramp, RST_N rising at 0 or 10 us, both loads (four transients) | 159 to 164 s |
 | psr | pocketldo | rail to VOUT rejection in the hold state | 8 s |
 | noise | pocketldo | output noise of the hold state | 8 s |
 | model | pocketldo | block runs of the extracted filter and loop, then the real-number model | 43 to 69 s |
-| divider | pocketldo | trim divider with its load, all 32 codes | 14 s |
+| divider | pocketldo | trim divider with its load, all 32 codes | 18 to 41 s |
 | divider_heads | pocketldo | rppd head share of each divider section | under 1 s |
 | loop | pocketldo | regulation loop gain, broken at the error amplifier | 3 s |
 | ea_offset | pocketldo | error amplifier offset at 0.1 and 10 mA | 3 s without seeds |
 | clamp_engaged | pocketldo | regulation at 10 mA with the gate clamp on | 10 s |
 | clamp_loop | pocketldo | clamp_amp in its unity-gain loop, hold state | 2 s |
 | bias_start | pocketldo | bias start-up on a 10 us rail ramp | 1 s |
-| hold_offset | pocketldo | settled hold offset of the sampled filter through the real gate drive | 126 to 190 s |
+| hold_offset | pocketldo | settled hold offset of the sampled filter through the real gate drive | 128 to 135 s |
 | shift_gap | pocketldo | gaps between the S3 and S1/S2 gates through the level shifters | 12 s |
 | logic | pocketldo | ldo_seq in Icarus (no corners) | under 1 s |
 | flow | pocketldo | ldo_seq through the OpenROAD flow (no corners) | about 90 s |
 | clamp_amp_loop | clamp_amp | drawn clamp alone in its unity-gain loop | 1 s |
 | hold_core | sample_core | drawn core and clamp, settled hold offset | 18 s |
 | pass_drop | pass_device | VIN to VOUT drop at 12 mA with PG at 0.5 V | 37 s, most of it the extraction of its resistance network |
+| divider_drawn | trim_divider | drawn divider alone, all 32 codes, with a stand-in of sample_core on VSCALE | 7 s |
+| error_amp_loop | error_amp | drawn amplifier and pass device in the regulation loop, bias from a bench mirror | 10 s, most of it extraction |
+| bias_ramp | ldo_bias | drawn bias on a 10 us rail ramp, loaded by its next stages | 3 s |
+| clamp_limit | gate_clamp | drawn clamp with VOUT held at 0 V, a kit PMOS as the pass device | 2 s |
+| shift_pulse | level_shift | drawn shifter passing a 20 ns pulse from sg13g2_buf_2 | 3 s |
 
-The times of regulate, trim, load_step, startup, model and hold_offset are those of the
-clean-clone CI run at 7092de2 (run folders' file times, eight runs sharing 8 cores; model and
-hold_offset from the run at 35632c8), and the flow's
-is from doc/design_notes.rst. The others were measured at tt on 8 cores at a load of 1 to 3, with
-`signoff sim signoff/pocketldo.toml BENCH --corner tt --samples 0 --out DIR` (clamp_amp_loop,
-hold_core and pass_drop with their own configurations).
+The times of regulate, trim, load_step, startup, hold_offset and divider are those of the CI
+run at 6964467 (run folders' file times, eight runs sharing 8 cores), model's from the run at
+35632c8 and the flow's from doc/design_notes.rst. The others were measured at tt on 8 cores at a
+load of 1 to 3, with `signoff sim signoff/pocketldo.toml BENCH --corner tt --samples 0 --out DIR`
+(the block benches with their own configurations, under a load of 5 to 10).
 
 The three corners are defined in every signoff/*.limits.toml:
 
@@ -299,7 +311,7 @@ hand-computed resistances, and VOUT is sensed and loaded at the far end of its s
 model/ldo_model.sv is a real-number model of the regulator: each pulse moves VH by alpha times its
 distance to VSCALE plus the settled hold offset, VH droops by the hold leakage in between, and VOUT
 follows VH through a single-pole loop. The model bench (benches/model.tcl) takes alpha, the
-settled offset, the droop and the loop gain from runs of the extracted core and of the regulation
+settled offset, the droop and the loop gain from runs of the extracted blocks and of the regulation
 loop at each corner, runs the model in Icarus for the 2 kHz tone on VREF, and compares the model's
 filter time constant with a separate 50 mV step run of the switched transistor filter over at
 least one time constant. doc/design_notes.rst has the runs.
