@@ -1369,3 +1369,170 @@ Offset moving with load, attempt 4
    PMOS cascodes are 40u/2u (0.99 mV at tt), and the bottom mirror 8 x 16u/8u, since its mismatch
    moves the offset in proportion to the folding current, which rises with load: 1.59 mV worst over
    30 seeds, against 1.81 mV with 4 x 16u/8u.
+
+Two-stage loop
+--------------
+
+The single-stage loop ties noise to stability, so the next loop separates the jobs: ea_quiet, a
+slow NMOS-input folded cascode whose output VG carries the dominant pole, sets the DC level and the
+noise, and an SSF output stage holds VOUT against load and rail at high frequency. This section
+starts from a breakdown of today's noise and records each attempt at the new loop. The two leaves
+exist as schematics with block configurations (signoff/ea_quiet.toml, signoff/ssf.toml); they are
+not drawn and are not yet the macro's loop, so error_amp stays.
+
+Noise of the single-stage loop
+   The noise bench's circuit at tt and 0.1 mA was rerun by hand with ngspice's noise summary (one
+   point per summary), on the design of the CI run at 6964467. With every block extracted the held
+   circuit gives 34.49 uVrms from 10 Hz to 100 kHz, 35.7 uVrms with the hold capacitor's kT/C
+   (9.26 uVrms at 100 C). With the schematic error_amp in place of its extraction it gives 34.49
+   uVrms held, so the shares below are named by the schematic's devices. Every other device of the
+   macro adds less than 0.2% of the total power.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 15 15 15
+
+      * - error_amp devices
+        - share of the power
+        - flicker
+        - white
+      * - M9, M10 (bottom mirror, each)
+        - 22.7%
+        - 6.8%
+        - 15.9%
+      * - M3, M4 (folding sources, each)
+        - 10.4%, 10.3%
+        - 2.0%, 1.9%
+        - 8.4%
+      * - M5, M6 (PMOS cascodes, each)
+        - 9.1%
+        - 6.3%
+        - 2.8%
+      * - M1, M2 (input pair, each)
+        - 7.7%
+        - 5.8%
+        - 1.9%
+
+   Four fifths of the power comes from the folding branch and the mirror, whose noise currents reach
+   the output through the input pair's gm alone, and a third of the total is flicker. This is the
+   baseline the new figures are set against.
+
+Prototype
+   The attempts below were made in a scratch deck: ea_quiet and ssf as hand-written netlists, with
+   the extracted ldo_bias, pass_device and gate_clamp of the 6964467 design, VH from a source behind
+   1 kohm and 60 pF, and three decks (loop gains with both loops broken, a 0.1 to 10 mA load step
+   with 1 us edges and VH fixed, and .noise with the 1 kohm noiseless). Figures are at tt unless a
+   corner is named, and the noise figures are held noise without the kT/C.
+
+Attempt 1: the SSF as planned
+   Symptom: local loop phase margin 51, 39 and 77 deg at 0.1, 1 and 10 mA with c1 20 pF, but on the
+   load step VOUT fell to 7 mV (undershoot 1.19 V) and rose 587 mV on the release. Cause: at
+   0.1 mA the pass device's gm is about 2.7 mS, so a 10 mA/us edge needs PG to move about 1 V/us at
+   once, and PG can only be pulled by M1's 5.3 uA into c1 and the pass gate. Fix: none in this
+   attempt; c1 of 40 pF gave better margins (72, 71, 90 deg) and a slower PG.
+
+Attempt 2: a class-AB detector
+   Symptom: a copy of M1 at one eighth, compared with half and 1.5 times its quiescent current,
+   drove boost mirrors of 27 uA into PG. Undershoot stayed at 1.19 V and the overshoot grew to
+   1.38 V. Cause: the detector's nodes are charged by 0.67 uA through about 0.4 pF of boost gates,
+   so it fires 300 ns late, and during the edge it limit-cycled at 3.5 MHz. Fix: the detector was
+   taken out.
+
+Attempt 3: fast paths on VOUT
+   A capacitor CD from VOUT to X makes a droop pull X down, so MCG pulls PG down at once (as Cc into
+   COMP does in error_amp), and a capacitor CR from VOUT into the source of a PMOS common gate on PG
+   pulls PG up on a rise. With c1 at 2.4 pF, I_P 16 uA and Ib 37 uA (I1 21 uA): undershoot 44 mV,
+   overshoot 33 mV, and VOUT dipped 19 mV under the 10 mA level after the release (load_kick
+   allows 10 mV). Smaller c1 helped the step in every sweep: 10 pF gave 111 and 83 mV, 30 pF over
+   1 V. Local phase margin 71, 86 and 89 deg, but the phase crosses -180 deg at 8 to 19 MHz where
+   the gain is only 3.4 to 5.6 dB down. Fix: CD 20 pF and c1 4.9 pF, which is the first cut now
+   committed: undershoot 38 mV, overshoot 39 mV, dip 10 mV (8 mV at fast_hot), local crossover
+   1.4 MHz at every load, phase margin 86 to 92 deg and gain margin 7.6 dB at 0.1 mA, 10.3 and
+   11.8 dB at 10 and 1 mA. The gain margin at 0.1 mA misses the 10 dB that the plan sets; CD 40 pF
+   gave 9.3 dB there and 9.0 dB at 10 mA. Three attempts are recorded, so it stays open with its
+   best figure (signoff/pending, two_stage_local_gain_margin).
+
+Noise through the SSF's bias
+   Symptom: the first two-stage prototype gave 53 uVrms held at tt. Cause: the SSF's currents come
+   from IBEA, and ldo_bias is a weak-inversion beta multiplier with about 70 mV across its resistor,
+   so its relative current noise is large. Ib and I_P carry it into I1 = Ib - I_P, whose noise
+   moves VOUT by i/gm1 from the outer crossover to 100 kHz. Taking Ib straight from ea_quiet's IBEA
+   line instead of through a second mirror gave 43 uVrms (ldo_bias's output devices 24 and 18
+   uVrms of it). Fix: both SSF bias lines go through 10 Mohm of rhigh onto a MIM capacitor to their
+   own rail, bypassed by a switch while BYP is on, so that they settle during start-up. With 6 pF
+   the filter resistor's own noise was 18.5 uVrms at fast_hot. With 12 pF and the input pair doubled
+   to 40u/4u: 15.5 uVrms held at tt and 18.6 at fast_hot, which with kT/C is 17.3 and 20.7 uVrms
+   against the project's 20. The first stage's thermal share is about 2.2 kT/C_VG, set by its 90 pF.
+
+   A trial with resistors under the SSF's sink and PG load lowered the noise further, but the
+   mirrors' other sides were not degenerated, so the SSF's currents fell to a sixth. It was
+   dropped.
+
+Operating point with the bias filters
+   Symptom: at slow_cold ngspice's operating point did not converge (gmin and source stepping
+   failed) and the transient operating point it falls back on left VOUT at 4 mV with the SSF
+   unbiased. Cause: the 10 Mohm filters and their capacitors take 120 us to settle, far longer
+   than the transient operating point runs. Fix: the block bench (benches/two_stage_loop.sp) finds
+   the operating point with BYP on, which shorts the filters, and then follows it with BYP off.
+
+In the macro
+   The two leaves replaced error_amp in ldo_analog (VG and the SSF's bias lines as 100 um routes).
+   The first whole-circuit runs at tt, with ea_quiet and ssf on their schematics and every other
+   block extracted, met every row but three, and each of the three came from a failure below.
+
+Start-up boost that stole its own current
+   Symptom: after the rail ramp VOUT crept up at 3.5 mV/us, so at 0.1 mA regulate read VOUT 39 mV
+   low with 87 mV of ripple and start-up took 54 us. Cause: the boost added 8 uA to the tail and
+   4 uA to each fold. With VOUT low the VH side's fold cannot carry the whole tail, so M2 carried
+   the rest out of VG's fold, and VG got its 0.67 uA only. Fix: the tail boost is six units, no more
+   than one fold's current, and switches short the bottom mirror's resistors while BYP, since the
+   mirror carries 2.3 uA in the boosted balance. Start-up then settled in 21.9 us at tt.
+
+Operating points that would not converge
+   Symptom: ea_offset and clamp_engaged found VOUT near 0 V at tt (no regulating loop), and at
+   slow_cold the loop bench's operating point fell back on a transient one. Cause: with the boost's
+   switches in series with its drains, the boost devices' nodes float once BYP falls, and the
+   bias filters' 10 Mohm leave nodes that only junctions hold. Fix: the boost is switched in its gate
+   and bias branches, and every operating-point bench carries the 1 pS from every node that psr,
+   noise and loop already had.
+
+Supply rejection through the rise path
+   Symptom: rail_rejection 31.6 dB at 100 kHz at tt against the 35 dB of the plan. Cause: the rise
+   path's PMOS common gate had its source fed from VIN through a resistor and tied to VOUT through
+   CR, while its gate followed VIN through a replica; at 100 kHz CR holds the source, so the rail
+   ripple appears across the common gate and is pushed into PG, and i/gm1 reaches VOUT. Fix: the
+   rise path was taken out (load_step moved from 43.2 to 45.1 mV of overshoot), and I_P raised from
+   16 to 18.7 uA, with Ib 40 uA, which brought the overshoot back to 43.5 mV: 52.6 dB at tt.
+
+Ringing after the release
+   Symptom: load_ringing read 4 swings over 2 mV after the release (largest 19 mV, about 7 MHz) and
+   2 after the rising edge, against at most 2. Cause: at the end of the release PG runs past its
+   light-load value and the pass current falls well under 0.1 mA, where the local loop's gain
+   margin is smaller (8.9 dB at 20 uA against 14.2 dB at 0.1 mA, loop bench at tt). Attempts, each
+   on load_step at tt: RD 2.1 and 2.6 kohm (4 swings, 18.5 and 18.1 mV); c1 9.6 pF (4 swings,
+   16.4 mV, undershoot 52.9 mV); MCG 60u, CD 33 pF and r1 25u (4 swings each). Three attempts are
+   recorded and the row stays open in signoff/pending with its best figure.
+
+Operating point at slow_cold in the whole circuit
+   Symptom: with both leaves in the macro, loop, noise and psr at slow_cold found VOUT at 0 V: gmin
+   and source stepping failed, and ngspice's transient fallback stopped with the SSF's filtered
+   bias lines far from their sources. With the filters' resistors shorted the same decks
+   converged. Cause: gmin stepping holds the filtered lines near ground through 10 Mohm (1 Mohm
+   failed too), and the loop settles into a dead state before gmin is small. Fix: the benches that
+   take an operating point put a choke across each filter (1 GH, 1 MH in clamp_engaged's transient),
+   which states the DC fact that the filters carry no current, as noise.sp's 100 Mohm states VH's
+   held charge.
+
+Bypass switches too weak at slow_cold
+   Symptom: start-up at slow_cold with RST_N at 10 ns took 53.6 us (limit 50), VOUT stayed at 0 V
+   until 28 us and then overshot to 1.31 V, and regulate's ripple read 1.17 mV there. Cause: the
+   filtered PMOS line sits about 0.7 V above ground, so neither a PMOS switch with its gate at 0 V
+   nor one 4u NMOS with its gate at the rail shorts the filter there, and the SSF stayed unbiased
+   while VG ran up. Fix: NMOS switches of five 4u/0.5u fingers on both lines (and the PMOS switch
+   beside the NMOS on the PMOS line): start-up 30.8 us, ripple 0.47 mV at slow_cold.
+
+Total MIM area over the kit's recommended maximum
+   The kit's recommended rule MIM.gR allows 174,800 um2 of MIM on a chip. The block configurations
+   check ea_quiet, ssf and pass_device together (215,547 um2), and the whole macro with C_hold
+   carries about 256,000 um2. Each capacitor is set by a row, so the finding stays open in
+   signoff/pending until the capacitors are reworked.

@@ -1,12 +1,14 @@
 #!/usr/bin/env tclsh
 # Margins of the regulation loop from the loop bench's Bode data, and the gm of the input device
-# and the buffer under PG from its operating points: tclsh scripts/loop.tcl RUN
+# and the buffer under PG from its operating points:
+# tclsh scripts/loop.tcl RUN ?-loops {NAME ...}? ?-loads {SUFFIX ...}? ?-gm 0|1?
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval loop {
-    # load, its file suffix and how the messages name it
+    # load, its file suffix and how the messages name it, when no -loads is given
     variable loads {light 0.1m {0.1 mA} heavy 10m {10 mA}}
+    variable usage "usage: tclsh scripts/loop.tcl RUN ?-loops {NAME ...}? ?-loads {SUFFIX ...}? ?-gm 0|1?"
     variable op_error_limit 30.0
     variable dc_phase_limit 90.0
 
@@ -262,9 +264,8 @@ proc loop::gm_sum {table names path} {
 
 # gm of the input device and of the buffer under PG at each load, every finger summed, and the
 # lower of their ratios
-proc loop::gm_figures {folder} {
+proc loop::gm_figures {folder loads} {
     variable roles
-    variable loads
     set netlist [file join $folder cells.spice]
     set cell [amplifier_cell [file join $folder run.sp]]
     set devices [cell_devices $netlist $cell]
@@ -290,111 +291,243 @@ proc loop::gm_figures {folder} {
     return $lines
 }
 
-# Figure and message lines of a run folder, and the problems that must fail it
-proc loop::report {folder} {
+proc loop::list_option {option value} {
+    if {![string is list $value]} {
+        error "$option takes a list, not '$value'"
+    }
+    if {![llength $value]} {
+        error "$option is given an empty list"
+    }
+    return $value
+}
+
+# Load table of -loads. A figure name takes the suffix with its point written as p (0p1m), since
+# the readers of the figures take only letters, digits and underscores in a name.
+proc loop::load_table {suffixes} {
+    set table {}
+    foreach suffix $suffixes {
+        if {![regexp {^(\d+\.?\d*|\.\d+)([mu])$} $suffix -> value unit]} {
+            error "-loads: '$suffix' is not a load current such as 1m (mA) or 100u (uA)"
+        }
+        set milliamperes [expr {[scan $value %g] / ($unit eq "u" ? 1e3 : 1.0)}]
+        set key [string map {. p} $suffix]
+        if {[lsearch -exact $table $key] >= 0} {
+            error "-loads: '$suffix' is given twice"
+        }
+        lappend table $key $suffix "[format %g $milliamperes] mA"
+    }
+    return $table
+}
+
+# Loop names, load table and gm choice from the options after RUN. The unnamed loop is {}.
+proc loop::options {arguments} {
     variable loads
+    set settings [dict create loops {{}} loads $loads gm 1]
+    if {[llength $arguments] % 2} {
+        error "option [lindex $arguments end] has no value"
+    }
+    set given {}
+    foreach {option value} $arguments {
+        if {$option in $given} {
+            error "option $option is given twice"
+        }
+        lappend given $option
+        switch -exact -- $option {
+            -loops {
+                set names [list_option $option $value]
+                foreach name $names {
+                    if {![regexp {^[A-Za-z_]\w*$} $name]} {
+                        error "-loops: '$name' is not a name of letters, digits and underscores"
+                    }
+                }
+                if {[llength [lsort -unique $names]] != [llength $names]} {
+                    error "-loops: a name is given twice in '$value'"
+                }
+                dict set settings loops $names
+            }
+            -loads {
+                dict set settings loads [load_table [list_option $option $value]]
+            }
+            -gm {
+                if {$value ni {0 1}} {
+                    error "-gm takes 0 or 1, not '$value'"
+                }
+                dict set settings gm $value
+            }
+            default {
+                error "unknown option '$option', the options are -loops, -loads and -gm"
+            }
+        }
+    }
+    return $settings
+}
+
+# Figure and message lines of a run folder, and the problems that must fail it
+proc loop::report {folder args} {
     variable op_error_limit
     variable dc_phase_limit
+    set settings [options $args]
+    set loads [dict get $settings loads]
+    set names [dict get $settings loops]
+    if {![file isdirectory $folder]} {
+        error "no run folder at $folder"
+    }
 
-    # operating point and DC phase from the deck's log
+    # operating point and DC phase of each loop from the deck's log
     set log_path [file join $folder run.log]
     set log [measure::parse [measure::read_file $log_path]]
     if {[catch {
         set op_error [measure::get $log op_error_mv]
-        set dc_phase [measure::get $log dc_phase_deg]
+        foreach name $names {
+            set dc_phase($name) [measure::get $log [join [concat dc_phase $name deg] _]]
+        }
     } message]} {
         error "$log_path: $message"
     }
 
-    foreach {load suffix label} $loads {
-        set margins($load) [margins [read_sweep [file join $folder loop_$suffix.txt]]]
+    foreach name $names {
+        foreach {load suffix label} $loads {
+            set path [file join $folder [join [concat loop $name $suffix] _].txt]
+            set margins($name,$load) [margins [read_sweep $path]]
+        }
     }
 
-    # per load
     set lines {}
     set problems {}
-    set void {}
-    foreach {load suffix label} $loads {
-        set figures $margins($load)
-        foreach problem [dict get $figures problems] {
-            lappend problems "$label: $problem"
-        }
-        if {[dict get $figures count] > 1} {
-            set where [lmap crossing [dict get $figures crossings] {
-                format "%s at %s" [expr {[dict get $crossing rising] ? "rising" : "falling"}] \
-                    [hertz [dict get $crossing frequency]]
-            }]
-            lappend lines "$label: the gain crosses 0 dB [dict get $figures count] times\
-                ([join $where {, }]), not a single-crossing loop"
-            lappend void "more than one 0 dB crossing"
-        }
-        if {[dict exists $figures gm_bound] && [dict get $figures gm_bound]} {
-            lappend lines "$label: the phase never reaches -180 deg in the sweep, so gm_${load}_db is\
-                a lower bound from the gain where the phase comes closest to -180 deg"
-        }
-        if {[dict exists $figures fc]} {
-            lappend lines [format "ugf_%s_khz = %.6g" $load [expr {[dict get $figures fc] / 1e3}]]
-        }
-        foreach {key name} {pm pm_%s_deg gm gm_%s_db level level_%s_db count crossings_%s} {
-            if {[dict exists $figures $key]} {
-                lappend lines [format "$name = %.6g" $load [dict get $figures $key]]
-            }
-        }
-    }
+    foreach name $names {
+        set void {}
 
-    # conditions that void the margins
-    if {$op_error > $op_error_limit} {
-        lappend lines "VOUT is [format %.3g $op_error] mV from 1.2 V at the operating point\
-            (limit [format %g $op_error_limit] mV), so the loop is not regulating"
-        lappend void "operating point error"
-    }
-    if {abs($dc_phase) > $dc_phase_limit} {
-        lappend lines "the loop phase at DC is [format %.4g $dc_phase] deg, so the feedback is positive"
-        lappend void "positive feedback"
-    }
-
-    # worst of both loads, where both have the figure
-    set worst [dict create]
-    foreach {name pick key} {pm_deg min pm gm_db min gm level_db max level crossings max count} {
-        set values {}
+        # per load
         foreach {load suffix label} $loads {
-            if {[dict exists $margins($load) $key]} {
-                lappend values [dict get $margins($load) $key]
+            set figures $margins($name,$load)
+            set tag [join [concat $name $load] _]
+            set where [expr {$name eq "" ? $label : "$name loop at $label"}]
+            foreach problem [dict get $figures problems] {
+                lappend problems "$where: $problem"
+            }
+            if {[dict get $figures count] > 1} {
+                set crossings [lmap crossing [dict get $figures crossings] {
+                    format "%s at %s" [expr {[dict get $crossing rising] ? "rising" : "falling"}] \
+                        [hertz [dict get $crossing frequency]]
+                }]
+                lappend lines "$where: the gain crosses 0 dB [dict get $figures count] times\
+                    ([join $crossings {, }]), not a single-crossing loop"
+                lappend void "more than one 0 dB crossing"
+            }
+            if {[dict exists $figures gm_bound] && [dict get $figures gm_bound]} {
+                lappend lines "$where: the phase never reaches -180 deg in the sweep, so gm_${tag}_db is\
+                    a lower bound from the gain where the phase comes closest to -180 deg"
+            }
+            if {[dict exists $figures fc]} {
+                lappend lines [format "ugf_%s_khz = %.6g" $tag [expr {[dict get $figures fc] / 1e3}]]
+            }
+            foreach {key figure} {pm pm_%s_deg gm gm_%s_db level level_%s_db count crossings_%s} {
+                if {[dict exists $figures $key]} {
+                    lappend lines [format "$figure = %.6g" $tag [dict get $figures $key]]
+                }
             }
         }
-        if {[llength $values] == 2} {
-            dict set worst $name [tcl::mathfunc::$pick {*}$values]
+
+        # conditions that void the margins
+        if {$op_error > $op_error_limit} {
+            if {$name eq [lindex $names 0]} {
+                lappend lines "VOUT is [format %.3g $op_error] mV from 1.2 V at the operating point\
+                    (limit [format %g $op_error_limit] mV), so the loop is not regulating"
+            }
+            lappend void "operating point error"
         }
-    }
-    if {[llength $void]} {
-        lappend lines "margins void: [join [lsort -unique $void] {, }]"
-        foreach {name value} {pm_deg -180 gm_db -100} {
-            if {[dict exists $worst $name]} {
-                dict set worst $name $value
+        if {abs($dc_phase($name)) > $dc_phase_limit} {
+            set whose [expr {$name eq "" ? "the loop" : "the $name loop's"}]
+            lappend lines "$whose phase at DC is [format %.4g $dc_phase($name)] deg, so the feedback is positive"
+            lappend void "positive feedback"
+        }
+
+        # worst over the loads, where every load has the figure
+        set worst [dict create]
+        foreach {figure pick key} {pm_deg min pm gm_db min gm level_db max level crossings max count} {
+            set values {}
+            foreach {load suffix label} $loads {
+                if {[dict exists $margins($name,$load) $key]} {
+                    lappend values [dict get $margins($name,$load) $key]
+                }
+            }
+            if {[llength $values] == [llength $loads] / 3} {
+                dict set worst $figure [tcl::mathfunc::$pick {*}$values]
             }
         }
+        if {[llength $void]} {
+            set whose [expr {$name eq "" ? "margins" : "$name loop margins"}]
+            lappend lines "$whose void: [join [lsort -unique $void] {, }]"
+            foreach {figure value} {pm_deg -180 gm_db -100} {
+                if {[dict exists $worst $figure]} {
+                    dict set worst $figure $value
+                }
+            }
+        }
+        set first $margins($name,[lindex $loads 0])
+        if {[dict exists $first fc]} {
+            dict set worst ugf_khz [expr {[dict get $first fc] / 1e3}]
+        }
+        dict for {figure value} $worst {
+            lappend lines [format "%s = %.6g" [join [concat $name $figure] _] $value]
+        }
+        set worst_of($name) $worst
     }
-    if {[dict exists $margins(light) fc]} {
-        dict set worst ugf_khz [expr {[dict get $margins(light) fc] / 1e3}]
-    }
-    dict for {name value} $worst {
-        lappend lines [format "%s = %.6g" $name $value]
+
+    # named loops: the worst over every loop as well, where every loop has the figure
+    if {[lindex $names 0] ne ""} {
+        foreach {figure pick} {pm_deg min gm_db min level_db max crossings max} {
+            set values {}
+            foreach name $names {
+                if {[dict exists $worst_of($name) $figure]} {
+                    lappend values [dict get $worst_of($name) $figure]
+                }
+            }
+            if {[llength $values] == [llength $names]} {
+                lappend lines [format "%s = %.6g" $figure [tcl::mathfunc::$pick {*}$values]]
+            }
+        }
     }
 
     # gm of the two devices that set the loop's level past crossover
-    if {[catch {gm_figures $folder} gm_lines]} {
-        lappend problems $gm_lines
-    } else {
-        lappend lines {*}$gm_lines
+    if {[dict get $settings gm]} {
+        if {[catch {gm_figures $folder $loads} gm_lines]} {
+            lappend problems $gm_lines
+        } else {
+            lappend lines {*}$gm_lines
+        }
     }
     return [list $lines $problems]
 }
 
-proc loop::main {argv} {
-    if {[llength $argv] != 1} {
-        error "usage: tclsh scripts/loop.tcl RUN"
+# A list written in braces on a shell line, as in a post command (-loops {outer local}), reaches
+# argv split at its spaces, so words from an opening brace to its closing one are joined again.
+proc loop::shell_words {words} {
+    set joined {}
+    set open {}
+    foreach word $words {
+        if {$open eq {} && ![string match "\{*" $word]} {
+            lappend joined $word
+            continue
+        }
+        set open [string trimleft "$open $word"]
+        if {[info complete $open]} {
+            lappend joined [expr {[catch {llength $open} count] || $count != 1 ? $open : [lindex $open 0]}]
+            set open {}
+        }
     }
-    lassign [report [lindex $argv 0]] lines problems
+    if {$open ne {}} {
+        lappend joined $open
+    }
+    return $joined
+}
+
+proc loop::main {argv} {
+    variable usage
+    if {![llength $argv] || [string match -* [lindex $argv 0]]} {
+        error $usage
+    }
+    lassign [report [lindex $argv 0] {*}[shell_words [lrange $argv 1 end]]] lines problems
     puts [join $lines \n]
     if {[llength $problems]} {
         error [join $problems "; "]

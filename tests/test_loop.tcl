@@ -79,19 +79,20 @@ foreach {name file} {loop_cells cells.spice loop_deck run.sp loop_devices_light 
 set loop_inputs [dict create cells.spice $loop_cells run.sp $loop_deck \
     devices_0.1m.txt $loop_devices_light devices_10m.txt $loop_devices_heavy]
 
-# a file given as {} is left out
-proc loop_folder {name light heavy {log run.log} {inputs {}}} {
+# A run folder with the log, the inputs {file text} and the sweeps {file suffix model}. A file given
+# as {} is left out.
+proc loop_write {name log inputs sweeps} {
     set folder [file join $::loop_scratch $name]
     file mkdir $folder
     file copy -force [file join $::project tests cases loop $log] [file join $folder run.log]
-    dict for {target text} [dict merge $::loop_inputs $inputs] {
+    dict for {target text} $inputs {
         if {$text ne {}} {
             set channel [open [file join $folder $target] w]
             puts -nonewline $channel $text
             close $channel
         }
     }
-    foreach suffix {0.1m 10m} model [list $light $heavy] {
+    dict for {suffix model} $sweeps {
         if {$model ne {}} {
             set channel [open [file join $folder loop_$suffix.txt] w]
             puts $channel [loop_sweep $model]
@@ -99,6 +100,10 @@ proc loop_folder {name light heavy {log run.log} {inputs {}}} {
         }
     }
     return $folder
+}
+
+proc loop_folder {name light heavy {log run.log} {inputs {}}} {
+    loop_write $name $log [dict merge $::loop_inputs $inputs] [dict create 0.1m $light 10m $heavy]
 }
 
 # figures and message lines of a folder, and its problems
@@ -112,9 +117,9 @@ proc loop_figure {report name} {
     dict get $report figures $name
 }
 
-proc loop_script {folder} {
+proc loop_script {folder args} {
     set status 0
-    if {[catch {exec [info nameofexecutable] [file join $::project scripts loop.tcl] $folder} output options]} {
+    if {[catch {exec [info nameofexecutable] [file join $::project scripts loop.tcl] $folder {*}$args} output options]} {
         set status [lindex [dict get $options -errorcode] end]
     }
     list $status $output
@@ -310,5 +315,187 @@ test loop-gm-no-buffer {a netlist without the buffer fails} -body {
 test loop-gm-no-amplifier {a deck without the amplifier instance fails} -body {
     loop_gm_problems gm_no_amp run.sp [string map {"xamp " "xamplifier "} $loop_deck]
 } -match glob -result {*run.sp: no instance xamp}
+
+# named loops at three loads
+set loop_three {0.1m 1m 10m}
+
+# sweeps of a loop, one model a load of loop_three
+proc loop_sweeps {name models} {
+    set sweeps [dict create]
+    foreach suffix $::loop_three model $models {
+        dict set sweeps [join [concat $name $suffix] _] $model
+    }
+    return $sweeps
+}
+
+# figures, message lines and problems of a folder with no gm inputs
+proc loop_named {name sweeps arguments {log run_loops.log} {inputs {}}} {
+    set folder [loop_write $name $log $inputs $sweeps]
+    lassign [loop::report $folder {*}$arguments] lines problems
+    set notes [lsearch -all -inline -not -regexp $lines {^\w+ = }]
+    dict create figures [measure::parse [join $lines \n]] notes $notes problems $problems
+}
+
+proc loop_pm {model} {
+    expr {180 + [loop_phase $model [loop_solve $model 0 0.0 1e4 1e8]]}
+}
+
+proc loop_fc_khz {model} {
+    expr {[loop_solve $model 0 0.0 1e4 1e8] / 1e3}
+}
+
+# The local loop's crossover doubles from load to load, so its pm falls from 0.1 mA to 10 mA.
+set loop_local_light [loop_model 52.0 {1e4 2e7}]
+set loop_local_middle [loop_model 46.0 {1e4 2e7}]
+set loop_local_heavy [loop_model 40.0 {1e4 2e7}]
+set loop_outer [loop_sweeps outer [list $loop_double $loop_triple $loop_slow_pair]]
+set loop_local [loop_sweeps local [list $loop_local_light $loop_local_middle $loop_local_heavy]]
+set loop_two [list -loops {outer local} -loads $loop_three -gm 0]
+
+test loop-load-labels {figure keys with the point as p, and labels in mA} -body {
+    loop::load_table {0.1m 1m 10m 100u}
+} -result {0p1m 0.1m {0.1 mA} 1m 1m {1 mA} 10m 10m {10 mA} 100u 100u {0.1 mA}}
+
+test loop-two-loops {outer pm worst at 10 mA and gm at 1 mA, local pm worst at 0.1 mA} -body {
+    set report [loop_named two [dict merge $loop_outer $loop_local] $loop_two]
+    set f180 [loop_solve $loop_triple 1 -180.0 1e5 1e8]
+    set outer_fc [loop_fc_khz $loop_double]
+    set local_fc [loop_fc_khz $loop_local_light]
+    list [loop_near [loop_figure $report outer_pm_deg] [loop_pm $loop_slow_pair] 0.2] \
+        [loop_near [loop_figure $report outer_gm_db] [expr {-[loop_gain $loop_triple $f180]}] 0.1] \
+        [loop_near [loop_figure $report outer_ugf_khz] $outer_fc [expr {$outer_fc / 100}]] \
+        [loop_near [loop_figure $report pm_outer_1m_deg] [loop_pm $loop_triple] 0.2] \
+        [loop_near [loop_figure $report local_pm_deg] [loop_pm $loop_local_light] 0.2] \
+        [loop_near [loop_figure $report local_ugf_khz] $local_fc [expr {$local_fc / 100}]] \
+        [loop_near [loop_figure $report ugf_local_10m_khz] [loop_fc_khz $loop_local_heavy] \
+            [expr {[loop_fc_khz $loop_local_heavy] / 100}]] \
+        [format %.0f [loop_figure $report outer_pm_deg]] [format %.0f [loop_figure $report outer_gm_db]] \
+        [format %.0f [loop_figure $report local_pm_deg]] [format %.0f [loop_figure $report pm_local_10m_deg]] \
+        [loop_figure $report outer_crossings] [loop_figure $report local_crossings] \
+        [format %.0f [loop_figure $report pm_deg]] [loop_figure $report crossings] \
+        [dict exists $report figures gm_ratio] [dict get $report problems]
+} -result {1 1 1 1 1 1 1 35 12 79 88 1 1 35 1 0 {}}
+
+test loop-two-loops-swapped {the worst over both loops when the local loop holds the lower pm and gm} -body {
+    set outer [loop_sweeps outer [list $loop_local_light $loop_local_middle $loop_local_heavy]]
+    set local [loop_sweeps local [list $loop_double $loop_triple $loop_slow_pair]]
+    set report [loop_named swapped [dict merge $outer $local] $loop_two]
+    list [format %.0f [loop_figure $report outer_pm_deg]] [format %.0f [loop_figure $report local_pm_deg]] \
+        [format %.0f [loop_figure $report pm_deg]] [format %.0f [loop_figure $report gm_db]] \
+        [expr {[loop_figure $report gm_db] == min([loop_figure $report outer_gm_db], [loop_figure $report local_gm_db])}]
+} -result {79 35 35 12 1}
+
+# pm is worst on slow_pair (35 deg), gm on triple (12 dB) and level on double (-20.3 dB), which
+# sits in the middle in both orders
+proc loop_worst_three {name models} {
+    set report [loop_named $name [loop_sweeps {} $models] [list -loads $::loop_three -gm 0] run.log]
+    set fc [loop_solve $::loop_double 0 0.0 1e5 1e7]
+    set f180 [loop_solve $::loop_triple 1 -180.0 1e5 1e8]
+    set first_fc [loop_fc_khz [lindex $models 0]]
+    list [loop_near [loop_figure $report pm_deg] [loop_pm $::loop_slow_pair] 0.2] \
+        [loop_near [loop_figure $report gm_db] [expr {-[loop_gain $::loop_triple $f180]}] 0.1] \
+        [loop_near [loop_figure $report level_db] [loop_gain $::loop_double [expr {4 * $fc}]] 0.05] \
+        [loop_near [loop_figure $report ugf_khz] $first_fc [expr {$first_fc / 100}]] \
+        [loop_near [loop_figure $report pm_0p1m_deg] [loop_pm [lindex $models 0]] 0.2] \
+        [loop_near [loop_figure $report pm_10m_deg] [loop_pm [lindex $models 2]] 0.2]
+}
+
+test loop-worst-three-first {pm worst at the first of three loads, gm at the last} -body {
+    loop_worst_three worst_first [list $loop_slow_pair $loop_double $loop_triple]
+} -result {1 1 1 1 1 1}
+
+test loop-worst-three-last {pm worst at the last of three loads, gm at the first} -body {
+    loop_worst_three worst_last [list $loop_triple $loop_double $loop_slow_pair]
+} -result {1 1 1 1 1 1}
+
+test loop-worst-every-load {a load without a crossover leaves out that loop's worst pm, gm and level} -body {
+    set above [loop_sweeps outer [list $loop_double [loop_model 200.0 1e3] $loop_slow_pair]]
+    set report [loop_named every [dict merge $above $loop_local] $loop_two]
+    list [dict exists $report figures outer_pm_deg] [dict exists $report figures outer_gm_db] \
+        [dict exists $report figures outer_level_db] [dict exists $report figures outer_ugf_khz] \
+        [dict exists $report figures pm_outer_10m_deg] [dict exists $report figures local_pm_deg] \
+        [dict get $report problems]
+} -result {0 0 0 1 1 1 {{outer loop at 1 mA: the gain is still 80 dB at 1 GHz, it never falls through 0 dB}}}
+
+# the voided loop goes first, so that its void cannot pass to the loop after it unseen
+test loop-void-one-loop {three crossings at 1 mA void the local loop and leave the outer one} -body {
+    set resonant [dict replace $loop_local local_1m $loop_resonant]
+    set report [loop_named void_one [dict merge $loop_outer $resonant] \
+        [list -loops {local outer} -loads $loop_three -gm 0]]
+    set notes [dict get $report notes]
+    list [loop_figure $report local_pm_deg] [loop_figure $report local_gm_db] \
+        [loop_figure $report local_crossings] [loop_figure $report crossings_local_0p1m] \
+        [loop_near [loop_figure $report outer_pm_deg] [loop_pm $loop_slow_pair] 0.2] \
+        [llength [lsearch -all $notes {local loop at 1 mA: the gain crosses 0 dB 3 times*}]] \
+        [lsearch -all -inline $notes {*margins void*}]
+} -result {-180 -100 3 1 1 1 {{local loop margins void: more than one 0 dB crossing}}}
+
+test loop-positive-one-loop {a local DC phase of 180 deg voids only the local loop} -body {
+    set report [loop_named positive_one [dict merge $loop_outer $loop_local] $loop_two run_loops_positive.log]
+    list [loop_figure $report local_pm_deg] [loop_figure $report local_gm_db] \
+        [format %.0f [loop_figure $report outer_pm_deg]] \
+        [lsearch -all -inline [dict get $report notes] {*positive*}]
+} -result {-180 -100 35 {{the local loop's phase at DC is 180 deg, so the feedback is positive} {local loop margins void: positive feedback}}}
+
+test loop-op-error-both {VOUT 40 mV off voids both loops and is told once} -body {
+    set report [loop_named op_error_both [dict merge $loop_outer $loop_local] $loop_two run_loops_op_error.log]
+    list [loop_figure $report outer_pm_deg] [loop_figure $report local_pm_deg] \
+        [llength [lsearch -all [dict get $report notes] {VOUT is 40 mV from 1.2 V*}]] \
+        [llength [lsearch -all [dict get $report notes] {* margins void: operating point error}]]
+} -result {-180 -180 1 2}
+
+test loop-no-loop-phase {a log without one loop's DC phase fails} -body {
+    loop_named no_local [dict merge $loop_outer $loop_local] $loop_two run_loops_no_local.log
+} -returnCodes error -match glob -result {*run.log: measure 'dc_phase_local_deg' is missing}
+
+test loop-missing-sweep {a load without its sweep fails the script, named or not} -body {
+    set named [loop_write missing_named run_loops.log {} \
+        [dict merge $loop_outer [dict replace $loop_local local_1m {}]]]
+    set unnamed [loop_folder missing_unnamed $loop_single $loop_single]
+    list [loop_script $named {*}$loop_two] [loop_script $unnamed -loads $loop_three]
+} -match glob -result {{1 {*loop: no loop gain data at */loop_local_1m.txt}} {1 {*loop: no loop gain data at */loop_1m.txt}}}
+
+test loop-loads-gm {gm figures at every load of -loads, from its own device table} -body {
+    set report [loop_named loads_gm [loop_sweeps {} [list $loop_single $loop_single $loop_single]] \
+        [list -loads $loop_three] run.log [dict merge $loop_inputs [list devices_1m.txt $loop_devices_heavy]]]
+    list {*}[lmap name {gm_input_0p1m_us gm_buffer_0p1m_us gm_input_1m_us gm_buffer_10m_us gm_ratio} \
+        expected {55.0 235.0 111.0 530.0 4.27273} {
+        loop_near [loop_figure $report $name] $expected 0.001
+    }] [dict exists $report figures gm_input_light_us] [dict get $report problems]
+} -result {1 1 1 1 1 0 {}}
+
+test loop-bad-options {unknown, repeated, empty or garbled options fail} -body {
+    lmap {arguments pattern} {
+        {-load 1m} {unknown option '-load', the options are -loops, -loads and -gm}
+        {-loops} {option -loops has no value}
+        {-loops {}} {-loops is given an empty list}
+        {-loads {}} {-loads is given an empty list}
+        {-loops "outer \{"} "-loops takes a list, not 'outer \{'"
+        {-loops {outer outer}} {-loops: a name is given twice in 'outer outer'}
+        {-loops 2nd} {-loops: '2nd' is not a name of letters, digits and underscores}
+        {-loads {1m heavy}} {-loads: 'heavy' is not a load current such as 1m (mA) or 100u (uA)}
+        {-loads {1m 1m}} {-loads: '1m' is given twice}
+        {-gm 2} {-gm takes 0 or 1, not '2'}
+        {-gm 0 -gm 1} {option -gm is given twice}
+    } {
+        if {![catch {loop::options $arguments} message]} {
+            set message "passed: $message"
+        }
+        expr {$message eq $pattern ? 1 : $message}
+    }
+} -result {1 1 1 1 1 1 1 1 1 1 1}
+
+# bash splits -loops {outer local} into the words {outer and local}
+test loop-script-options {the script takes lists whole or split by a shell, and fails on garbled options} -body {
+    set folder [loop_write script_options run_loops.log {} [dict merge $loop_outer $loop_local]]
+    lassign [loop_script $folder -loops {outer local} -loads $loop_three -gm 0] status output
+    set split [loop_script $folder -loops "\{outer" "local\}" -loads "\{0.1m" 1m "10m\}" -gm 0]
+    lassign [loop_script $folder -loops "\{outer" local -gm 0] open_status open_output
+    list $status [regexp -all -line {^\w+ = \S+$} $output] [expr {$split eq [list 0 $output]}] \
+        [loop_script $folder -loops {outer local} -lods $loop_three] \
+        [list $open_status [string match {loop: -loops takes a list, not '\{outer local -gm 0'} $open_output]] \
+        [lindex [loop_script -loops {outer local}] 0] \
+        [loop_script [file join $loop_scratch absent]]
+} -match glob -result {0 44 1 {1 {loop: unknown option '-lods'*}} {1 1} 1 {1 {loop: no run folder at */absent}}}
 
 file delete -force $loop_scratch
