@@ -4,12 +4,10 @@ vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vin 0.5
 xbias vin 0 ibea ibcl ldo_bias
 
-* ea_quiet: its six-unit 2u/4u diode and the 82 units of 2u/4u gates on the line while BYP is on
-* (22 in ea_quiet, 60 of the SSF's sink), with the SSF's 12 pF filter capacitor switched onto it
+* error_amp: the 4u/2u input diode MN0 and the five 4u/2u mirror gates it drives
 vsenseea ibea ibea_load 0
-xeadiode ibea_load ibea_load 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=6
-xeagates 0 ibea_load 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=82
-xeafilter ibea_load 0 cap_cmim w=90u l=90u m=1
+xeadiode ibea_load ibea_load 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
+xeagates 0 ibea_load 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=5
 
 * clamp_amp: the 2u/4u bias diode and its two tail fingers
 vsensecl ibcl ibcl_load 0
@@ -17,7 +15,7 @@ xcldiode ibcl_load ibcl_load 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 xclgates 0 ibcl_load 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=2
 
 * routes between the blocks, as estimated in ldo_analog
-xwea ibea 0 cparasitic c=15f
+xwea ibea 0 cparasitic c=5f
 xwcl ibcl 0 cparasitic c=5f
 
 .options method=gear reltol=1e-4

@@ -6,10 +6,7 @@ rsupply supply vin 0.5
 xbias vin 0 ibea ibcl ldo_bias
 vsenseea ibea ibea_load 0
 vsensecl ibcl ibcl_load 0
-* ea_quiet's diode, the gates on its line while BYP is on, and the SSF's filter capacitor
-xampload ibea_load ibea_load 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=6
-xampgates 0 ibea_load 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=82
-xampfilter ibea_load 0 cap_cmim w=90u l=90u m=1
+xampload ibea_load ibea_load 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 xclampload ibcl_load ibcl_load 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 
 .options method=gear reltol=1e-4

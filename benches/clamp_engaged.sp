@@ -21,26 +21,15 @@ vclamp clamp_src 0 PWL(0 0 {t_on} 0 {t_on+2n} {vddl})
 rclamp clamp_src clamp 1k
 xshift vddl vin 0 clamp clamp_h clamp_hb level_shift
 
-* two-stage loop, bypass released
-vbyp byp 0 0
-vbypb bypb 0 {vdd}
-xea vin 0 vh vout vg ibea byp bypb ibs ea_quiet
-xssf vin 0 vg vout pg x x ibs ibea byp bypb ssf
+xamp vin 0 vout vout vh pg ibea error_amp
 xpass vin pg vout 0 pass_device
 xgate_clamp vin pg clamp_hb gate_clamp
 
 * 10 mA load; the short holds VOUT at 0 V in the second run
 iload vout 0 dc 10m
 rshort vout 0 1e9
-* The SSF's bias filters carry no DC current, so at DC each filtered line sits exactly on its
-* source; a choke across each states that for the operating point, which ngspice's gmin stepping
-* does not find through 10 Mohm at slow_cold. 1 MH with 10 Mohm is a time constant of 0.1 s, far
-* beyond the 40 us runs, and with 1 GH the transient stopped on a timestep too small.
-lfilter_n ibea xssf.ibnf 1e6
-lfilter_p ibs xssf.ibsf 1e6
 
-* 1 pS from every node, which the bias filters' 10 Mohm need for the operating point
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 .save v(vout) v(pg) i(vsupply)
 
 .control

@@ -1,4 +1,4 @@
-pocketldo ea_offset: offset of the two-stage loop, VOUT - VH, at 0.1 and 10 mA, gate clamp released
+pocketldo ea_offset: error amplifier offset VOUT - VH at 0.1 and 10 mA, gate clamp released
 
 * supply and bias; IBCL feeds a copy of the clamp amplifier's input diode
 vsupply supply 0 {vdd}
@@ -11,12 +11,8 @@ vheld held_src 0 1.2
 rheld held_src vh 10k
 chold vh 0 60p
 
-* regulator with the bypass released, and the gate clamp released through the shifter's output
-* resistance
-vbyp byp 0 0
-vbypb bypb 0 {vdd}
-xea vin 0 vh vout vg ibea byp bypb ibs ea_quiet
-xssf vin 0 vg vout pg x x ibs ibea byp bypb ssf
+* regulator with the gate clamp released through the shifter's output resistance
+xamp vin 0 vout vout vh pg ibea error_amp
 xpass vin pg vout 0 pass_device
 xclamp vin pg clampb gate_clamp
 rclampb vin clampb 1k
@@ -24,15 +20,8 @@ rclampb vin clampb 1k
 * resistive loads, 0.1 mA and 10 mA at 1.2 V; unlike a current sink they cannot pull VOUT below
 * ground, which an operating point found at 10 mA for one mismatch seed
 rload vout 0 12k
-* The SSF's bias filters carry no DC current, so at DC each filtered line sits exactly on its
-* source; a 1 GH choke across each states that for the operating point, which ngspice's gmin
-* stepping does not find through 10 Mohm at slow_cold. Above 1 Hz it is over 300 times the
-* filter's resistance, and it is noiseless.
-lfilter_n ibea xssf.ibnf 1e9
-lfilter_p ibs xssf.ibsf 1e9
 
-* 1 pS from every node, which the bias filters' 10 Mohm need for the operating point
-.options method=gear rshunt=1e12
+.options method=gear
 .control
 set noaskquit
 

@@ -18,7 +18,7 @@ xshift_smp vddl vin vss smp_l smp_h smp_hb level_shift
 xshift_hold vddl vin vss hold_l hold_h hold_hb level_shift
 xcore vscale vh clo smp_h smp_hb hold_hb vss vin vin vss sample_core
 xbias vin vss ibea ibcl ldo_bias
-xmirror ibea ibea vss vss sg13_hv_nmos w=2u l=4u ng=1 m=6
+xmirror ibea ibea vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1
 vos vhc vh {vos}
 xclamp vhc clo ibcl vin vss clamp_amp
 xwire_vh vh vss cparasitic C=10f

@@ -1,4 +1,4 @@
-pocketldo regulation loops: the outer loop broken at ea_quiet's - input, the SSF's local loop at M1's drain
+pocketldo regulation loop, broken at the error amplifier's + input
 .param vdd=1.8
 
 * supply, reference hold node, bias
@@ -7,129 +7,60 @@ rsupply supply vin 0.5
 vvh vhsrc 0 1.2
 rvh vhsrc vh 1k
 chold vh 0 60p
-* each block's rail current through its own 0 V source, for the quiescent current by block
-vin_bias vin vin_bias 0
-xbias vin_bias 0 ibea ibcl ldo_bias
+xbias vin 0 ibea ibcl ldo_bias
 xclampload ibcl ibcl 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 
-* bypass state, rail levels; the operating point is found with it on (the SSF's bias filters
-* shorted) and then followed with it off
-vbyp byp 0 {vdd}
-vbypb bypb 0 0
-
-* regulator with the gate clamp released
-vin_ea vin vin_ea 0
-xea vin_ea 0 vh fb vg ibea byp bypb ibs ea_quiet
-vin_ssf vin vin_ssf 0
-vout_ssf vout vout_ssf 0
-xssf vin_ssf 0 vg vout_ssf pg xd xs ibs ibea byp bypb ssf
+* regulator with the clamp released; Cc stays on the real VOUT, only the + input is broken
+xamp vin 0 vout inp vh pg ibea error_amp
 xpass vin pg vout 0 pass_device
 xclamp vin pg vin gate_clamp
+iload vout 0 0.1m
 
-* The load fades out below 0.1 V, so a wrong operating point cannot pull VOUT below ground.
-vload load_set 0 0.1m
-bload vout 0 I = v(load_set) * tanh(v(vout) / 0.05)
+* loop break: DC through the choke, AC injected at the + input
+lbreak vout inp 1e9
+cinject inp inject 1
+vinject inject 0 dc 0 ac 1
 
-* outer break at ea_quiet's - input: DC through the choke, AC injected at VFB
-lbreak vout fb 1e9
-cinject fb inject 1
-vinject inject 0 dc 0 ac 0
-
-* local break at M1's drain: XD held at AC ground through vxd, current injected into XS; the
-* choke and the capacitor are swapped for the outer loop, so that XD and XS are one node there
-lx xd xs 1e-9
-cx xd xdm 1e-18
-vxd xdm 0 dc 0
-ix 0 xs dc 0 ac 0
-* The SSF's bias filters carry no DC current, so at DC each filtered line sits exactly on its
-* source; a 1 GH choke across each states that for the operating point, which ngspice's gmin
-* stepping does not find through 10 Mohm at slow_cold. Above 1 Hz it is over 300 times the
-* filter's resistance, and it is noiseless.
-lfilter_n ibea xssf.ibnf 1e9
-lfilter_p ibs xssf.ibsf 1e9
-
-* The released gate clamp leaves the nodes between its off switches on junction leakage alone;
-* 1 pS from every node settles them.
+* The released gate clamp leaves the nodes between its off switches on junction leakage alone,
+* and with the extracted clamp the 10 mA operating point of one seed (tt, seed 2) failed.
+* 1 pS from every node settles them and moves the loop gain by far less than its print.
 .options rshunt=1e12
+
 .control
 set noaskquit
-* figures in the const plot, which every analysis's plot can read
-setplot const
-let op_error_mv = 0
-let dc_phase_outer_deg = 0
-let dc_phase_local_deg = 0
-* the rail's value, for the bypass levels
+
+* Each load: operating point and every device's gm, then the loop gain. scripts/loop.tcl reads the
+* sweeps and judges the margins, and finds the input device and the current buffer under PG by
+* their terminals in cells.spice, because an extracted amplifier's devices are only numbered.
 op
-set last = $curplot
-setplot const
-let rail = {$last}.v(supply)
-foreach load 0.1m 1m 10m
-  alter vload dc=$load
-  * With the bias filters' 10 Mohm in circuit the operating point does not converge from zero,
-  * so it is found with the bypass on and then followed with it off.
-  alter vbyp dc=$&rail
-  alter vbypb dc=0
-  op
-  alter vbyp dc=0
-  alter vbypb dc=$&rail
-  op
-  set last = $curplot
-  setplot const
-  let error_mv = 1000*abs({$last}.v(vout) - 1.2)
-  let vg_v = {$last}.v(vg)
-  let pg_v = {$last}.v(pg)
-  let x_v = {$last}.v(xs)
-  echo "load $load: vout_op_error_mv = $&error_mv vg_v = $&vg_v pg_v = $&pg_v x_v = $&x_v"
-  * quiescent current by block at the light load: ldo_bias and ea_quiet from the rail, the SSF
-  * from the rail and through M1 from VOUT, which the pass device takes from the rail too
-  if $load eq 0.1m
-    let iq_bias_ua = 1e6*{$last}.vin_bias#branch
-    let iq_ea_quiet_ua = 1e6*{$last}.vin_ea#branch
-    let iq_ssf_ua = 1e6*({$last}.vin_ssf#branch + {$last}.vout_ssf#branch)
-    echo "iq_bias_ua = $&iq_bias_ua"
-    echo "iq_ea_quiet_ua = $&iq_ea_quiet_ua"
-    echo "iq_ssf_ua = $&iq_ssf_ua"
-  end
-  if error_mv gt op_error_mv
-    let op_error_mv = error_mv
-  end
+let op_light_mv = 1000*abs(v(vout) - 1.2)
+print op_light_mv
+show n : gm > devices_0.1m.txt
+ac dec 50 0.1 1g
+let loop = -v(vout)/v(inp)
+let loopdb = db(loop)
+let loopph = 180/pi*cph(loop)
+wrdata loop_0.1m.txt loopdb loopph
+let dc_phase_light = loopph[0]
 
-  * outer loop, local loop closed
-  alter lx 1e-9
-  alter cx 1e-18
-  alter vinject ac=1
-  alter @ix[acmag]=0
-  ac dec 50 0.1 1g
-  let loop = -v(vout)/v(fb)
-  let loopdb = db(loop)
-  let loopph = 180/pi*cph(loop)
-  wrdata loop_outer_{$load}.txt loopdb loopph
-  set last = $curplot
-  setplot const
-  let phase = {$last}.loopph[0]
-  if abs(phase) gt abs(dc_phase_outer_deg)
-    let dc_phase_outer_deg = phase
-  end
+alter iload dc=10m
+op
+let op_heavy_mv = 1000*abs(v(vout) - 1.2)
+print op_heavy_mv
+show n : gm > devices_10m.txt
+ac dec 50 0.1 1g
+let loop = -v(vout)/v(inp)
+let loopdb = db(loop)
+let loopph = 180/pi*cph(loop)
+wrdata loop_10m.txt loopdb loopph
+let dc_phase_heavy = loopph[0]
 
-  * local loop: M1's drain current returned against the current injected into X
-  alter lx 1e9
-  alter cx 1
-  alter vinject ac=0
-  alter @ix[acmag]=1
-  ac dec 50 0.1 1g
-  let loop = -vxd#branch
-  let loopdb = 20*log10(mag(loop) + 1e-30)
-  let loopph = 180/pi*cph(loop)
-  wrdata loop_local_{$load}.txt loopdb loopph
-  set last = $curplot
-  setplot const
-  let phase = {$last}.loopph[0]
-  if abs(phase) gt abs(dc_phase_local_deg)
-    let dc_phase_local_deg = phase
-  end
+* worst of both loads
+let op_error_mv = max(op1.op_light_mv, op2.op_heavy_mv)
+let dc_phase_deg = ac1.dc_phase_light
+if abs(dc_phase_heavy) gt abs(dc_phase_deg)
+  let dc_phase_deg = dc_phase_heavy
 end
-echo "op_error_mv = $&op_error_mv"
-echo "dc_phase_outer_deg = $&dc_phase_outer_deg"
-echo "dc_phase_local_deg = $&dc_phase_local_deg"
+print op_error_mv dc_phase_deg
 .endc
 .end

@@ -110,18 +110,18 @@ proc model::main {root} {
     }
     set droop [expr {$leak_fa * 1e-15 / ($c_hold_pf * 1e-12)}]
 
-    # the outer regulation loop at 0.1 and 10 mA: the lower DC gain and the lower crossover
+    # the regulation loop at 0.1 and 10 mA: the lower DC gain and the lower crossover
     set deck [spice::write_deck $folder loop [file join $root benches loop.sp] $root $header $netlist]
     set loop [measure::parse [spice::run $deck]]
     if {[measure::get $loop op_error_mv] > 30} {
         error "the loop's operating point is [measure::get $loop op_error_mv] mV from 1.200 V"
     }
-    if {abs([measure::get $loop dc_phase_outer_deg]) > 90} {
-        error "the outer loop's feedback is positive: [measure::get $loop dc_phase_outer_deg] deg at DC"
+    if {abs([measure::get $loop dc_phase_deg]) > 90} {
+        error "the loop's feedback is positive: [measure::get $loop dc_phase_deg] deg at DC"
     }
     set sweeps [dict create]
     foreach load {0.1m 10m} gain_name {dc_gain_light_db dc_gain_db} crossover_name {ugf_khz ugf_heavy_khz} {
-        set points [loop::read_sweep [file join $folder loop_outer_$load.txt]]
+        set points [loop::read_sweep [file join $folder loop_$load.txt]]
         set margins [loop::margins $points]
         if {[dict get $margins count] != 1 || ![dict exists $margins pm] || [dict get $margins pm] <= 0} {
             error "the loop at $load crosses 0 dB [dict get $margins count] times or has no phase margin"

@@ -28,13 +28,6 @@ Bload vout 0 I = {load} * tanh(v(vout) / 0.05)
 
 Xanalog vin 0 vout vref vddl trim0 trim1 trim2 trim3 trim4 smp hold byp clmp ldo_analog
 
-* The SSF's bias filters carry no DC current, so at DC each filtered line sits exactly on its
-* source; a 1 GH choke across each states that for the operating point, which ngspice's gmin
-* stepping does not find through 10 Mohm at slow_cold. Above 1 Hz it is over 300 times the
-* filter's resistance, and it is noiseless.
-lfilter_n xanalog.ibea xanalog.xssf.ibnf 1e9
-lfilter_p xanalog.ibs xanalog.xssf.ibsf 1e9
-
 * In hold, VH keeps its charge with no DC path, so 100 Mohm from VSCALE stands for that charge at
 * DC, noiseless because the sampled kT/C is counted on its own. Its pole with C_hold is at 26 Hz.
 * With 1 Gohm, about 60 pA leaving VH in the DC operating point at ss, -20 C and 1.98 V put VH

@@ -33,13 +33,6 @@ Xanalog vin 0 vout vref vddl trim0 trim1 trim2 trim3 trim4 smp hold byp clmp ldo
 * With 1 Gohm, about 60 pA leaving VH in the DC operating point at ss, -20 C and 1.98 V put VH
 * 59 mV low, which the switched hold does not show. The shunts let the operating point converge.
 Rheld xanalog.vscale xanalog.vh 100meg noisy=0
-* The SSF's bias filters carry no DC current, so at DC each filtered line sits exactly on its
-* source; a 1 GH choke across each states that for the operating point, which ngspice's gmin
-* stepping does not find through 10 Mohm at slow_cold. Above 1 Hz it is over 300 times the
-* filter's resistance, and it is noiseless.
-lfilter_n xanalog.ibea xanalog.xssf.ibnf 1e9
-lfilter_p xanalog.ibs xanalog.xssf.ibsf 1e9
-
 .options rshunt=1e12
 
 .control

@@ -161,9 +161,9 @@ Typical curves
 
 .. figure:: plots/loop.png
 
-   Gain and phase of the outer loop, broken at ea_quiet's - input, and of the SSF's local loop,
-   broken at M1's drain, at tt and at 0.1, 1 and 10 mA. The phase margin at each crossover and the
-   gain margin at -180 deg are marked (loop bench, extracted blocks).
+   Loop gain and phase at tt, at 0.1 and 10 mA, broken at the error amplifier's + input with Cc
+   left on VOUT, with the phase margin at the crossover and the gain margin at -180 deg marked
+   (loop bench, extracted blocks).
 
 .. figure:: plots/psr.png
 

@@ -1377,8 +1377,8 @@ The single-stage loop ties noise to stability, so the next loop separates the jo
 slow NMOS-input folded cascode whose output VG carries the dominant pole, sets the DC level and the
 noise, and an SSF output stage holds VOUT against load and rail at high frequency. This section
 starts from a breakdown of today's noise and records each attempt at the new loop. The two leaves
-exist as schematics with block configurations (signoff/ea_quiet.toml, signoff/ssf.toml); they are
-not drawn and are not yet the macro's loop, so error_amp stays.
+are drawn, with block configurations (signoff/ea_quiet.toml, signoff/ssf.toml), but they are not yet
+the macro's loop, so error_amp stays (last note of this section).
 
 Noise of the single-stage loop
    The noise bench's circuit at tt and 0.1 mA was rerun by hand with ngspice's noise summary (one
@@ -1476,7 +1476,8 @@ Operating point with the bias filters
    the operating point with BYP on, which shorts the filters, and then follows it with BYP off.
 
 In the macro
-   The two leaves replaced error_amp in ldo_analog (VG and the SSF's bias lines as 100 um routes).
+   As a trial, the two leaves replaced error_amp in ldo_analog (VG and the SSF's bias lines as
+   100 um routes).
    The first whole-circuit runs at tt, with ea_quiet and ssf on their schematics and every other
    block extracted, met every row but three, and each of the three came from a failure below.
 
@@ -1536,3 +1537,16 @@ Total MIM area over the kit's recommended maximum
    check ea_quiet, ssf and pass_device together (215,547 um2), and the whole macro with C_hold
    carries about 256,000 um2. Each capacitor is set by a row, so the finding stays open in
    signoff/pending until the capacitors are reworked.
+
+Trial in the macro taken back out
+   The two-stage loop ran as the macro's loop in commit 9f1547c, with both leaves drawn and
+   extracted. Its clean-clone CI run met the new leaves' rows (ea_quiet_crossover, and the SSF's
+   local phase margin of 96.8 deg worst) and, in the whole circuit, noise 15.95 to 18.80 uVrms and
+   psr_100k 46.0 to 52.1 dB over the corners, but it missed rows that error_amp meets: at
+   slow_cold the loop bench (and the model bench, which runs it) found no operating point even
+   with the filter chokes once the bypass switches were widened (a transient fallback that stopped
+   on a timestep too small, at the corner and at 4 of its 6 seeds), regulate's ripple read 2.16 mV
+   at fast_hot (limit 0.5, 0.27 mV at tt), load_kick 11.1 mV at slow_cold and the ringing count 4
+   at every corner. The fast_hot ripple appeared together with the five-finger bypass switches; their off
+   leakage at 100 C through the 10 Mohm filters is the first suspect, not yet checked. The
+   macro was returned to error_amp, its rows and its fault, and the leaves stay drawn beside it.

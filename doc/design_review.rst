@@ -309,9 +309,8 @@ Review of the fifth to seventh steps
 
 The plan for the two-stage loop, the chopped first stage and the drawn macro was read against the
 landed netlists, the design notes and the figures, by reading and hand calculation. The plan was
-corrected for each finding before any of that work began. The two-stage loop is built, so W1, W2
-and W6 are covered by its runs; the chopped stage and the drawn macro are not built yet, so W3 (in
-part), W4 and W5 are covered by no run today.
+corrected for each finding before any of that work began. Those steps are not built yet, so W1 to
+W6 are covered by no run today.
 
 .. list-table::
    :header-rows: 1
@@ -329,16 +328,13 @@ part), W4 and W5 are covered by no run today.
      - high
      - The follower's drain current is folded into PG through an NMOS common-gate device, PG loaded
        by a PMOS source on a VIN diode.
-     - regulate and load_step at every corner, and the loop bench's local loop at 0.1, 1 and 10 mA
-       (local_phase_margin, gain_margin and loop_crossings, six seeds at every corner).
+     - Not covered yet: the two-stage loop is not built.
    * - W2
      - A fixed r1-c1 in the SSF cannot serve both loads, because the pass device's gm moves about
        100 times from 0.1 to 10 mA.
      - high
      - r1 as a MOS resistor from a sense copy of the pass current, about 1/sqrt(gm_p).
-     - The loop bench's local loop at 0.1, 1 and 10 mA, every corner, six seeds; r1 is a triode
-       copy of the pass device (its gate on PG), and the local crossover stays near 1 MHz at every
-       load.
+     - Not covered yet: the two-stage loop is not built.
    * - W3
      - The notch's charge share adds a pole near f_ch ln(1.5)/(2 pi) and up to a period of delay,
        which a 50 kHz outer crossover cannot carry, and .ac freezes the notch.
@@ -346,8 +342,7 @@ part), W4 and W5 are covered by no run today.
      - Chopping at 781.25 kHz, outer crossover at most 15 kHz at the fastest corner, the notch
        transparent until BYP releases, the outer margin read from a transient step or a
        discrete-time model.
-     - In part: startup at every corner holds from VG at zero, with ea_quiet's start-up boost while
-       BYP is on. The notch is not built yet, so the rest is covered by no run.
+     - Not covered yet: the chopped stage is not built.
    * - W4
      - With the sequencer outside the macro, EN low while the sequencer runs sinks VH through a dead
        clamp amplifier, and at EN rising the bypass is already released.
@@ -366,8 +361,7 @@ part), W4 and W5 are covered by no run today.
        large-signal face of the current buffer's pole pair.
      - medium
      - The load-step bench prints the ringing it sees, and the two-stage loop is judged on it.
-     - load_step with scripts/ringing.tcl (load_ringing, every corner, and six seeds at tt); the row
-       is open in signoff/pending.
+     - Not covered yet: the two-stage loop is not built.
    * - W7
      - The README and the design notes named different designs for the last run of the crossings.
      - low

@@ -8,14 +8,11 @@ source [file join [file dirname [file normalize [info script]]] divider_area.tcl
 namespace eval datasheet {
     variable project [file dirname [file dirname [file normalize [info script]]]]
     # configurations whose rows the datasheet lists, with the run folder each leaves
-    variable configs {pocketldo clamp_amp sample_core pass_device ea_quiet ssf ldo_bias gate_clamp level_shift
+    variable configs {pocketldo clamp_amp sample_core pass_device error_amp ldo_bias gate_clamp level_shift
         trim_divider}
     variable corners {tt slow_cold fast_hot}
     # file suffix of each load and its text in mA
     variable loads {0.1m 0.1 10m 10}
-    # the loop bench's loops and loads
-    variable loops {outer local}
-    variable loop_loads {0.1m 0.1 1m 1 10m 10}
     # startup runs: RST_N rising at 10 ns and at 10.01 us
     variable resets {10n 0 10.01u 10}
     # outputs written so far as TARGET.tmp
@@ -222,8 +219,8 @@ proc datasheet::model_table {run name} {
         settled_offset_mv {settled VH - VSCALE} mV
         droop_uv_per_ms {hold droop} uV/ms
         c_hold_pf {hold node capacitance} pF
-        loop_gain_db {DC gain of the outer loop, the lower of 0.1 and 10 mA} dB
-        crossover_khz {outer loop crossover, the lower of 0.1 and 10 mA} kHz
+        loop_gain_db {DC loop gain, the lower of 0.1 and 10 mA} dB
+        crossover_khz {loop crossover, the lower of 0.1 and 10 mA} kHz
         tau_tr_us {filter time constant, switched transistors} us
         tau_model_us {filter time constant, model} us
         tone_atten_db {2 kHz tone attenuation, model} dB
@@ -259,8 +256,6 @@ proc datasheet::run_files {run} {
     variable corners
     variable loads
     variable resets
-    variable loops
-    variable loop_loads
     set files {}
     foreach config $configs {
         lappend files [file join $run $config spec values.csv] [file join $run $config spec table.md]
@@ -270,12 +265,9 @@ proc datasheet::run_files {run} {
             lappend files [file join [run_folder $run startup tt] startup_${reset}_$load.txt]
         }
     }
-    foreach loop $loops {
-        foreach {load mA} $loop_loads {
-            lappend files [file join [run_folder $run loop tt] loop_${loop}_$load.txt]
-        }
+    foreach name {loop_0.1m.txt loop_10m.txt run.log} {
+        lappend files [file join [run_folder $run loop tt] $name]
     }
-    lappend files [file join [run_folder $run loop tt] post.log]
     lappend files [file join [run_folder $run load_step tt] run.sp]
     foreach corner $corners {
         lappend files [file join [run_folder $run load_step $corner] load_step_vout.txt]
@@ -413,63 +405,56 @@ proc datasheet::deck_params {path names} {
     return $params
 }
 
-# The loop bench's margins by loop and load suffix: crossover fc in Hz, pm in deg and gm in dB, with
-# bound set where the phase never reaches -180 deg and gm is only the least it can be. The post
-# script prints the figures into post.log, and says so of a bound in a line that names the figure.
+# The loop bench's margins by load (light, heavy): crossover fc in Hz, pm in deg and gm in dB, with
+# bound set where the phase never reaches -180 deg and gm is only the least it can be. The bench
+# says so in a line that names gm_LOAD_db and the bound. A post script's lines land in post.log, not
+# in run.log, so both are read where both exist.
 proc datasheet::loop_margins {folder} {
-    variable loops
-    variable loop_loads
-    set text [measure::read_file [file join $folder post.log] "loop bench post log"]
+    set text [measure::read_file [file join $folder run.log] "loop bench log"]
+    if {[file exists [file join $folder post.log]]} {
+        append text \n [measure::read_file [file join $folder post.log] "loop bench post log"]
+    }
     set values [measure::parse $text]
     set margins [dict create]
-    foreach loop $loops {
-        foreach {load mA} $loop_loads {
-            set tag ${loop}_[string map {. p} $load]
-            if {[catch {
-                dict set margins $loop $load fc [expr {[measure::get $values ugf_${tag}_khz] * 1e3}]
-                dict set margins $loop $load pm [measure::get $values pm_${tag}_deg]
-                dict set margins $loop $load gm [measure::get $values gm_${tag}_db]
-            } message]} {
-                error "the loop run in $folder: $message"
-            }
-            dict set margins $loop $load bound [regexp -nocase -line "\\mgm_${tag}_db\\M\[^=\]*\\mbound\\M" $text]
+    foreach load {light heavy} {
+        if {[catch {
+            dict set margins $load fc [expr {[measure::get $values ugf_${load}_khz] * 1e3}]
+            dict set margins $load pm [measure::get $values pm_${load}_deg]
+            dict set margins $load gm [measure::get $values gm_${load}_db]
+        } message]} {
+            error "the loop run in $folder: $message"
         }
+        dict set margins $load bound [regexp -nocase -line "gm_${load}_db\\M\[^=\]*\\mbound\\M" $text]
     }
     return $margins
 }
 
-# gnuplot lines that mark the margins on the loop plot, each curve in the colour of its line:
-# {gain phase}
+# gnuplot lines that mark the margins on the loop plot: {gain phase}
 proc datasheet::margin_marks {margins} {
-    variable loops
-    variable loop_loads
+    variable loads
     set gain {}
     set phase {}
-    set count [expr {[llength $loops] * [llength $loop_loads] / 2}]
     set row 0
-    foreach loop $loops {
-        foreach {load mA} $loop_loads {
-            incr row
-            dict with margins $loop $load {}
-            set y [expr {0.04 + 0.07 * ($count - $row)}]
-            set curve "$loop, $mA mA"
+    foreach {suffix mA} $loads load {light heavy} {
+        incr row
+        dict with margins $load {}
+        set y [expr {0.04 + 0.08 * (2 - $row)}]
 
-            # gain margin at the -180 deg crossing
-            lappend gain "set arrow from $fc, graph 0 to $fc, graph 1 nohead dashtype 3 lc $row"
-            if {$bound} {
-                set text [format "%s: phase does not reach -180 deg, gain margin at least %.1f dB" $curve $gm]
-            } else {
-                lappend gain "set arrow from graph 0, first [expr {-$gm}] to graph 1, first [expr {-$gm}] nohead dashtype 2 lc $row"
-                set text [format "%s: gain margin %.1f dB at -180 deg" $curve $gm]
-            }
-            lappend gain [format "set label '%s' at graph 0.02, graph %.2f textcolor lt %d" $text $y $row]
-
-            # phase margin at the crossover
-            lappend phase "set arrow from $fc, graph 0 to $fc, graph 1 nohead dashtype 3 lc $row"
-            lappend phase [format "set label '' at %s, %s point pointtype 7 lc %d" $fc [expr {$pm - 180}] $row]
-            lappend phase [format "set label '%s: phase margin %.1f deg at %.4g kHz' at graph 0.02, graph %.2f\
-                textcolor lt %d" $curve $pm [expr {$fc / 1e3}] $y $row]
+        # gain margin at the -180 deg crossing
+        lappend gain "set arrow from $fc, graph 0 to $fc, graph 1 nohead dashtype 3 lc $row"
+        if {$bound} {
+            set text [format "%s mA: phase does not reach -180 deg, gain margin at least %.1f dB" $mA $gm]
+        } else {
+            lappend gain "set arrow from graph 0, first [expr {-$gm}] to graph 1, first [expr {-$gm}] nohead dashtype 2 lc $row"
+            set text [format "%s mA: gain margin %.1f dB at -180 deg" $mA $gm]
         }
+        lappend gain [format "set label '%s' at graph 0.02, graph %.2f textcolor lt %d" $text $y $row]
+
+        # phase margin at the crossover
+        lappend phase "set arrow from $fc, graph 0 to $fc, graph 1 nohead dashtype 3 lc $row"
+        lappend phase [format "set label '' at %s, %s point pointtype 7 lc %d" $fc [expr {$pm - 180}] $row]
+        lappend phase [format "set label '%s mA: phase margin %.1f deg at %.4g kHz' at graph 0.02, graph %.2f\
+            textcolor lt %d" $mA $pm [expr {$fc / 1e3}] $y $row]
     }
     lappend phase "set arrow from graph 0, first -180 to graph 1, first -180 nohead dashtype 2 lc rgb 'gray40'"
     return [list [join $gain \n] [join $phase \n]]
@@ -502,8 +487,6 @@ proc datasheet::corner_load_curves {run bench prefix using {span {}}} {
 proc datasheet::plots {run name doc} {
     variable corners
     variable loads
-    variable loops
-    variable loop_loads
     variable resets
     variable project
     set plots [file join $doc plots]
@@ -555,31 +538,28 @@ set title '$heavy to $light mA at [format %g [expr {$t_down * 1e6}]] us'
 plot [join $curves {, }]
 unset multiplot"
 
-    # gain and phase of both loops at tt, every load, with their margins
+    # loop gain and phase at tt, both loads, with their margins
     set folder [run_folder $run loop tt]
     set gain {}
     set phase {}
     set row 0
-    foreach loop $loops {
-        foreach {load mA} $loop_loads {
-            incr row
-            set path [data_file [file join $folder loop_${loop}_$load.txt] 4]
-            lappend gain "'$path' using 1:2 with lines lc $row title '$loop, $mA mA'"
-            lappend phase "'$path' using 3:4 with lines lc $row title '$loop, $mA mA'"
-        }
+    foreach {load mA} $loads {
+        incr row
+        set path [data_file [file join $folder loop_$load.txt] 4]
+        lappend gain "'$path' using 1:2 with lines lc $row title '$mA mA'"
+        lappend phase "'$path' using 3:4 with lines lc $row title '$mA mA'"
     }
     lassign [margin_marks [loop_margins $folder]] gain_marks phase_marks
-    gnuplot "[terminal [file join $plots loop.png] 640]
-set multiplot layout 2,1 title 'Regulation loops: outer (broken at ea_quiet''s input) and the SSF''s local loop, tt ($name)'
+    gnuplot "[terminal [file join $plots loop.png] 480]
+set multiplot layout 2,1 title 'Regulation loop gain, broken at the error amplifier input, tt ($name)'
 set logscale x
 set format x '%.0e'
-set xrange \[1:1e9\]
+set xrange \[10:1e9\]
 set ylabel 'gain (dB)'
 $gain_marks
 plot [join $gain {, }]
 unset arrow
 unset label
-unset key
 set ylabel 'phase (deg)'
 set xlabel 'frequency (Hz)'
 $phase_marks

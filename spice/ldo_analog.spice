@@ -18,9 +18,8 @@ Xclamp VH CLO IBCL VIN VSS clamp_amp
 * bias
 Xbias VIN VSS IBEA IBCL ldo_bias
 
-* regulation loop: the quiet first stage sets VG, the super-source follower drives PG
-Xea VIN VSS VH VOUT VG IBEA BYP_H BYP_HB IBS ea_quiet
-Xssf VIN VSS VG VOUT PG X X IBS IBEA BYP_H BYP_HB ssf
+* regulation loop
+Xerror VIN VSS VOUT VOUT VH PG IBEA error_amp
 Xpass VIN_PASS PG VOUT_PASS VSS pass_device
 Xgate_clamp VIN PG CLMP_HB gate_clamp
 
@@ -31,24 +30,21 @@ Xstrap_vin VIN VIN_PASS Rparasitic R=0.057
 Xstrap_vout VOUT_PASS VOUT Rparasitic R=0.095
 
 * Routes between blocks, from the floorplan: trim_divider, sample_core with clamp_amp below it and
-* the four level shifters over its gate buses, ea_quiet and ldo_bias beside it, the SSF between
-* ea_quiet and the pass device, the gate clamp at PG's end of the pass device. Each is a Metal3
-* track at 0.1 fF/um; wiring inside a block is in its extraction.
+* the four level shifters over its gate buses, error_amp and ldo_bias beside it, the gate clamp at
+* PG's end of the pass device. Each is a Metal3 track at 0.1 fF/um; wiring inside a block is in its
+* extraction.
 * VSCALE, 80 um from the tap tree to sample_core
 Xwire_vscale VSCALE VSS cparasitic C=8f
-* VH, 100 um from sample_core to clamp_amp and ea_quiet
+* VH, 100 um from sample_core to clamp_amp and error_amp
 Xwire_vh VH VSS cparasitic C=10f
 * CLO, 40 um from clamp_amp to sample_core
 Xwire_clo CLO VSS cparasitic C=4f
-* PG, 150 um from the SSF to the pass gate and the gate clamp
+* PG, 150 um from error_amp to the pass gate and the gate clamp
 Xwire_pg PG VSS cparasitic C=15f
-* VOUT sense, 400 um from the load end of the strap back to ea_quiet
+* VOUT sense, 400 um from the load end of the strap back to error_amp
 Xwire_vout VOUT VSS cparasitic C=40f
-* VG, 100 um from ea_quiet to the SSF, and the SSF's bias line beside it
-Xwire_vg VG VSS cparasitic C=10f
-Xwire_ibs IBS VSS cparasitic C=10f
-* bias, 50 um from ldo_bias to ea_quiet and on 100 um to the SSF, 50 um to clamp_amp
-Xwire_ibea IBEA VSS cparasitic C=15f
+* bias, 50 um each from ldo_bias to error_amp and clamp_amp
+Xwire_ibea IBEA VSS cparasitic C=5f
 Xwire_ibcl IBCL VSS cparasitic C=5f
 * shifter outputs, 30 um each down to the gate buses of sample_core and the gate clamp
 Xwire_smp_h SMP_H VSS cparasitic C=3f
@@ -56,9 +52,6 @@ Xwire_smp_hb SMP_HB VSS cparasitic C=3f
 Xwire_hold_hb HOLD_HB VSS cparasitic C=3f
 Xwire_byp_h BYP_H VSS cparasitic C=3f
 Xwire_byp_hb BYP_HB VSS cparasitic C=3f
-* BYP_H and BYP_HB on, 200 um each to ea_quiet and the SSF
-Xwire_byp_h_loop BYP_H VSS cparasitic C=20f
-Xwire_byp_hb_loop BYP_HB VSS cparasitic C=20f
 Xwire_clmp_hb CLMP_HB VSS cparasitic C=3f
 
 .ends ldo_analog

@@ -85,7 +85,7 @@ proc datasheet_outputs {folder} {
 test datasheet-run-complete {the synthetic run holds every file the datasheet reads} -body {
     datasheet::check_run [datasheet_case run]
     llength [datasheet::run_files [datasheet_case run]]
-} -result 53
+} -result 47
 
 test datasheet-run-none {no run fails, says how to make one and leaves the table alone} -setup {
     set folder [datasheet_scratch]
@@ -114,16 +114,6 @@ test datasheet-run-one-file {a run without one curve's file fails before anythin
     file delete -force $folder
 } -result {1 1 1 datasheet_table.rst}
 
-test datasheet-run-loop-file {a run without one loop sweep fails, naming it} -setup {
-    set folder [datasheet_scratch]
-    file copy [datasheet_case run] [file join $folder run]
-    file delete [file join $folder run pocketldo spec loop tt loop_local_1m.txt]
-} -body {
-    datasheet::check_run [file join $folder run]
-} -cleanup {
-    file delete -force $folder
-} -returnCodes error -match glob -result {*lacks */loop/tt/loop_local_1m.txt}
-
 test datasheet-run-config {a run without one configuration's folder fails} -setup {
     set folder [datasheet_scratch]
     file copy [datasheet_case run] [file join $folder run]
@@ -133,29 +123,6 @@ test datasheet-run-config {a run without one configuration's folder fails} -setu
 } -cleanup {
     file delete -force $folder
 } -returnCodes error -match glob -result {*holds no sample_core run*signoff run signoff/pocketldo.toml*}
-
-test datasheet-run-stages {a run without the output stage's folder fails} -setup {
-    set folder [datasheet_scratch]
-    file copy [datasheet_case run] [file join $folder run]
-    file delete -force [file join $folder run ssf]
-} -body {
-    datasheet::check_run [file join $folder run]
-} -cleanup {
-    file delete -force $folder
-} -returnCodes error -match glob -result {*holds no ssf run (it must hold *ea_quiet, ssf,*}
-
-test datasheet-table-stages {the rows of both stages' configurations, from the synthetic run} -setup {
-    set configs $datasheet::configs
-    set datasheet::configs {ea_quiet ssf}
-} -body {
-    set lines [split [datasheet::table [datasheet_case run] name] \n]
-    lmap row {ea_quiet_crossover ssf_local_phase_margin} {
-        set at [lsearch -exact $lines "   * - $row"]
-        lmap offset {2 3 4 5 6 8} {string range [lindex $lines [expr {$at + $offset}]] 7 end}
-    }
-} -cleanup {
-    set datasheet::configs $configs
-} -result {{13.53 14.89 14.96 {10 to 20} kHz met} {96.95 100.8 104 {>= 45} deg met}}
 
 test datasheet-commit {nothing is renamed into place while one output is unwritten} -setup {
     set folder [datasheet_scratch]
@@ -224,43 +191,30 @@ test datasheet-deck-missing {a deck without the edge fails} -body {
     datasheet::deck_params [datasheet_case deck_expression.sp] {t_fall}
 } -returnCodes error -match glob -result {*no .param t_fall}
 
-proc datasheet_margins {margins} {
-    set result {}
-    foreach loop {outer local} {
-        foreach load {0.1m 1m 10m} {
-            dict with margins $loop $load {}
-            lappend result [list $loop $load [format %.6g $fc] $pm $gm $bound]
-        }
+test datasheet-loop-margins {margins of both loads, the heavy gain margin a bound} -body {
+    set margins [datasheet::loop_margins [datasheet_case run/pocketldo/spec/loop/tt]]
+    lmap load {light heavy} {
+        dict with margins $load {}
+        list [format %.4g $fc] $pm $gm $bound
     }
-    return $result
-}
+} -result {{6.208e+05 79.1356 31.7438 0} {1.183e+06 82.2526 3.6239 1}}
 
-test datasheet-loop-margins {margins of both loops at every load, the outer gain margins bounds} -body {
-    datasheet_margins [datasheet::loop_margins [datasheet_case run/pocketldo/spec/loop/tt]]
-} -result {{outer 0.1m 15000 90.0576 96.4782 1} {outer 1m 15706.9 90.0548 96.0782 1}\
-    {outer 10m 14324.9 90.0604 96.8782 1} {local 0.1m 970442 73.5443 27.6356 0}\
-    {local 1m 980075 76.0795 27.9583 0} {local 10m 1.04201e+06 77.1173 27.8388 0}}
+test datasheet-loop-post {margins that a post script printed are read from post.log} -body {
+    set margins [datasheet::loop_margins [datasheet_case loop_post]]
+    lmap load {light heavy} {
+        dict with margins $load {}
+        list [format %.6g $fc] $pm $gm $bound
+    }
+} -result {{519310 71.552 12.5 1} {1.0504e+06 84.834 22.1 0}}
 
-test datasheet-loop-bound {a bound belongs to the loop and load its line names} -body {
-    datasheet_margins [datasheet::loop_margins [datasheet_case loop_bound]]
-} -result {{outer 0.1m 14200 88.4 41.3 0} {outer 1m 15100 87.9 44.8 0} {outer 10m 16300 86.2 47.5 0}\
-    {local 0.1m 940500 68.7 19.6 0} {local 1m 1.0128e+06 74.2 33.9 1} {local 10m 1.1204e+06 79.5 25.2 0}}
-
-test datasheet-loop-missing {a post log without one gain margin fails, naming it} -body {
+test datasheet-loop-missing {a log without a gain margin fails} -body {
     datasheet::loop_margins [datasheet_case loop_no_gm]
-} -returnCodes error -match glob -result {*measure 'gm_local_1m_db' is missing}
+} -returnCodes error -match glob -result {*measure 'gm_heavy_db' is missing}
 
-test datasheet-loop-no-post {a loop run without the post script's log fails} -body {
-    datasheet::loop_margins [datasheet_case loop_no_post]
-} -returnCodes error -match glob -result {no loop bench post log at */loop_no_post/post.log}
-
-test datasheet-loop-marks {every margin is marked, or its bound is said} -body {
+test datasheet-loop-marks {both margins are marked, or the bound is said} -body {
     lassign [datasheet::margin_marks [datasheet::loop_margins [datasheet_case run/pocketldo/spec/loop/tt]]] \
         gain phase
-    list [regexp {first -27.6356 to graph 1} $gain] [regexp {first -96} $gain] \
-        [regexp {local, 0.1 mA: gain margin 27.6 dB at -180 deg} $gain] \
-        [regexp {outer, 10 mA: phase does not reach -180 deg, gain margin at least 96.9 dB} $gain] \
-        [regexp {outer, 0.1 mA: phase margin 90.1 deg at 15 kHz} $phase] \
-        [regexp {local, 10 mA: phase margin 77.1 deg at 1042 kHz} $phase] \
-        [llength [regexp -all -inline {point pointtype 7} $phase]] [regexp {first -180 to} $phase]
-} -result {1 0 1 1 1 1 6 1}
+    list [regexp {first -31.7438 to graph 1} $gain] [regexp {0.1 mA: gain margin 31.7 dB at -180 deg} $gain] \
+        [regexp {10 mA: phase does not reach -180 deg, gain margin at least 3.6 dB} $gain] \
+        [regexp {10 mA: phase margin 82.3 deg at 1183 kHz} $phase] [regexp {first -180 to} $phase]
+} -result {1 1 1 1 1}

@@ -16,10 +16,10 @@ the filter, its noise is filtered too.
                        |      [S3]<--CLO [clamp_amp] <--+      VH --> [C_hold 60 pF] --> VSS
           dummies on RO and M, driven by the complement of S1 and S2
                                          |
-              VH --> (+)[ea_quiet]--VG--[ssf]--PG--[pass PMOS]-- VOUT --+-- C_out 150 pF
-            VOUT --> (-)  90 pF on VG   M1 follower on VOUT, r1-c1 on PG   +-- load
+                        VH --> (-)[error_amp]--PG--[pass PMOS]-- VOUT --+-- C_out 150 pF
+                      VOUT --> (+)   | Cc from VOUT to COMP (inside)    +-- load
                                  [gate_clamp] --> PG (start-up only)
- [ldo_bias] constant-gm with start-up: bias for ea_quiet, ssf and clamp_amp
+ [ldo_bias] constant-gm with start-up: bias for error_amp and clamp_amp
  CLK 50 MHz, RST_N --> [ldo_seq] (SystemVerilog, VDDL) --> SMP, HOLD, BYP, CLMP
                    --> sg13g2_buf_2 --> [level_shift] x4 --> rail-level gates
 ```
@@ -30,16 +30,24 @@ middle node M at VH, so S2 sees no voltage and leaks nothing. Every 2.56 us, S1 
 effective filter time constant of a few milliseconds. At start-up the bypass switch holds VH at
 VSCALE and the gate clamp limits the pass current until the sequencer releases them.
 
-The loop has two stages. ea_quiet, a slow NMOS-input folded cascode with degenerated folding
-sources and mirror, sets the DC level and most of the noise; its output VG carries the dominant pole
-on 90 pF, so the outer loop crosses at 11 to 19 kHz. The super-source follower (ssf) holds VOUT at
-high frequency: the PMOS follower M1 sits on VOUT with its gate on VG, its drain current is folded
-into PG through an NMOS common gate, and PG is loaded by a PMOS source on a VIN diode. The local loop
-crosses near 1 MHz at every load. r1, a triode copy of the pass device with its gate on PG, and c1
-form the RC branch on PG, and a capacitor from VOUT to the common gate's source moves PG on a load
-edge. The SSF's bias lines are filtered (10 Mohm of rhigh onto MIM), because ldo_bias's current noise
-would otherwise reach VOUT above the outer crossover; while BYP is on the filters are shorted and
-ea_quiet runs a boosted tail and folds, so that VG rises from zero in a few microseconds.
+The error amplifier is a folded cascode whose compensation capacitor runs from VOUT into COMP, the
+source of the NMOS cascode under the pass gate PG (Ahuja compensation). PG then carries only the
+pass gate and follows the rail by itself, so the rail reaches VOUT about 40 dB down at 100 kHz
+instead of through the loop gain alone. The cascode runs at four times the input device's
+current, so the loop gain stays below -12 dB beyond four times its crossover, and the load steps
+need no slew help on PG.
+
+## Two-stage loop, drawn but not yet in the macro
+
+Two new leaves are drawn beside the macro's blocks: ea_quiet, a quiet NMOS-input folded cascode
+whose output VG carries the dominant pole on 90 pF, and ssf, a super-source-follower output stage
+(a PMOS follower on VOUT folded into PG through an NMOS common gate, an r1-c1 branch on PG with r1
+a triode copy of the pass device, and filtered bias lines). Each has its configuration
+(signoff/ea_quiet.toml, signoff/ssf.toml) with one row on the bench two_stage_loop, which drives
+the drawn pass device; both end SIGNOFF OPEN, since the kit's recommended total MIM area (MIM.gR)
+is exceeded by the three layouts together. The macro still regulates with error_amp: a trial of
+the two-stage loop in the macro missed rows at slow_cold and fast_hot (doc/design_notes.rst,
+Two-stage loop, and signoff/pending). The figures below are those of the single-stage macro.
 
 ## Results
 
