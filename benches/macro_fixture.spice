@@ -10,10 +10,18 @@ Clogic vddl 0 100p
 Vreference vref_src 0 {vref}
 Rreference vref_src vref 100
 
-* 50 MHz bench clock as an event source, reset with a real edge
+* 50 MHz clock from 0 to VDDL with 1 ns edges through 100 ohm, as the chip's clock tree drives
+* CLK. A dac_bridge timed by an event oscillator makes the ramps: the waveform of a PULSE source,
+* which would cut the time-step to a tenth at each of its corners (load_step took half as long
+* again with it). Reset with a real edge.
 Vclock_control clock_control 0 1
-Aclock clock_control clk clock_50m
-.model clock_50m d_osc(cntl_array=[0 2] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=0 rise_delay=20p fall_delay=20p)
+Aclock clock_control clock_d clock_50m
+.model clock_50m d_osc(cntl_array=[0 2] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=0
++ rise_delay=20p fall_delay=20p)
+Aclock_drive [clock_d] [clock_src] clock_drive
+.model clock_drive dac_bridge(out_low=0 out_high={vddl} out_undef={vddl} input_load=1f
++ t_rise=1n t_fall=1n)
+Rclock clock_src clk 100
 Vreset reset_src 0 PWL(0 0 {t_reset} 0 {t_reset+2n} {vddl})
 Rreset reset_src rst_n 1k
 

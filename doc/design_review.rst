@@ -228,6 +228,12 @@ marked schematic.
        pieces 7.5 um wide, so the string keeps its impedance. 27,974 um2 drawn.
      - ``divider_area`` on the drawn divider at every corner; ``startup``, ``trim_range`` and
        ``trim_step``.
+   * - T12
+     - CLK entered d_cosim through ngspice's own bridge, its threshold above VDDL: a VDDL clock
+       gave no SMP.
+     - high
+     - Bridged at half of VDDL, like RST_N; whole-circuit benches drive CLK 0 to VDDL through 100 ohm.
+     - ``logic_clock_pulses`` at every corner.
 
 Review of the third-step plan
 -----------------------------

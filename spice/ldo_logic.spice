@@ -5,11 +5,12 @@
 
 .subckt ldo_logic CLK RST_N VDDL VSS SMP HOLD BYP CLMP
 
-* reset in
+* reset and clock in, each read at half of VDDL
 arst [RST_N] [rst_d] ldo_logic_adc
+aclk [CLK] [clk_d] ldo_logic_adc
 
 * sequencer, input vector [rst_n clk], output vector [smp hold byp clmp]
-aseq [rst_d CLK] [smp_d hold_d byp_d clmp_d] ldo_logic_seq
+aseq [rst_d clk_d] [smp_d hold_d byp_d clmp_d] ldo_logic_seq
 
 * ideal levels, so every output is rebuilt by a real buffer on VDDL
 adac [smp_d hold_d byp_d clmp_d] [smp_a hold_a byp_a clmp_a] ldo_logic_dac
