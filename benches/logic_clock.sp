@@ -3,7 +3,8 @@ logic_clock: ldo_logic clocked at CLK as the chip clocks it, sampling pulses cou
 .include ../spice/ldo_logic.spice
 
 * The chip's clock tree drives CLK from VDDL: a 50 MHz square wave from 0 to VDDL with 1 ns edges,
-* through 100 ohm. RST_N rises at 0.5 us through one of the kit's buffers on VDDL. The sequencer
+* through 100 ohm, rising at 5 ns and every 20 ns after, so no clock edge meets the reset edge.
+* RST_N rises at 0.5 us through one of the kit's buffers on VDDL. The sequencer
 * gives SMP 128 clocks after RST_N rises and every 128 clocks after that, so two pulses fall in
 * the 6 us after reset and none before it.
 .param t_reset=0.5u
@@ -12,7 +13,7 @@ vvddl vddl_src 0 {vddl}
 rvddl vddl_src vddl 0.5
 cvddl vddl 0 100p
 
-vclk clk_src 0 pulse(0 {vddl} 0 1n 1n 9n 20n)
+vclk clk_src 0 pulse(0 {vddl} 5n 1n 1n 9n 20n)
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 {t_reset} 0 {t_reset+1n} {vddl})
 xrst rst_n rst_src vddl 0 sg13g2_buf_2

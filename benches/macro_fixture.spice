@@ -13,10 +13,13 @@ Rreference vref_src vref 100
 * 50 MHz clock from 0 to VDDL with 1 ns edges through 100 ohm, as the chip's clock tree drives
 * CLK. A dac_bridge timed by an event oscillator makes the ramps: the waveform of a PULSE source,
 * which would cut the time-step to a tenth at each of its corners (load_step took half as long
-* again with it). Reset with a real edge.
+* again with it). CLK rises at 5 ns and every 20 ns after: the sequencer's model takes its
+* asynchronous reset only on an edge, so a rising clock edge must fall while RST_N is low, and
+* each bench's reset edge (10 ns, 3 us, 10.01 us) lies 5 ns or more from a rising edge. Reset
+* with a real edge.
 Vclock_control clock_control 0 1
 Aclock clock_control clock_d clock_50m
-.model clock_50m d_osc(cntl_array=[0 2] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=0
+.model clock_50m d_osc(cntl_array=[0 2] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=90
 + rise_delay=20p fall_delay=20p)
 Aclock_drive [clock_d] [clock_src] clock_drive
 .model clock_drive dac_bridge(out_low=0 out_high={vddl} out_undef={vddl} input_load=1f

@@ -13,11 +13,12 @@ rvin vin_src vin 0.5
 vvddl vddl_src 0 {vddl}
 rvddl vddl_src vddl 0.5
 
-* reset, and the clock from 0 to VDDL with 1 ns edges through 100 ohm, as the chip drives CLK
+* reset, and the clock from 0 to VDDL with 1 ns edges through 100 ohm, as the chip drives CLK,
+* rising at 5 ns and every 20 ns after, away from the reset edge
 vrst rst_src 0 pwl(0 0 {rst_at} 0 {rst_at+1n} {vddl})
 rrst rst_src rst_n 1k
 crst rst_n 0 5f
-vclk clk_src 0 pulse(0 {vddl} 0 1n 1n 9n 20n)
+vclk clk_src 0 pulse(0 {vddl} 5n 1n 1n 9n 20n)
 rclk clk_src clk 100
 
 xlogic clk rst_n vddl 0 smp hold byp clmp ldo_logic

@@ -491,6 +491,46 @@ Timestep collapse inside the load edge of trim
    the corners went to their ends, the failing one included, with the figures of CI run 35632c8
    (vout_trimmed 2.03 mV, untrimmed_spread 13.8 mV worst).
 
+CLK read by ngspice's own bridge
+   Symptom: ldo_logic clocked as the chip clocks it, from 0 to VDDL at 50 MHz with 1 ns edges
+   through 100 ohm, gave no SMP pulse after RST_N at tt, slow_cold and fast_hot (bench
+   logic_clock, 0 pulses against 2). The whole-circuit benches had passed because their clock was
+   a d_osc event source wired straight to the d_cosim input, which no chip does. Cause: CLK went
+   into d_cosim with no bridge of ldo_logic's own, so ngspice inserted its automatic adc_bridge,
+   whose threshold is half of its default 3.3 V: a ramp on an analog node into a d_buffer switched
+   it at 1.652 V, above VDDL at every corner. Fix: CLK passes through ldo_logic_adc at half of
+   VDDL, as RST_N does. logic_clock then counts two pulses at every corner, on the 128th rising
+   clock edge after the reset edge and 128.00 clocks later; the row logic_clock_pulses
+   holds that, and the fault ldo_logic_clock_unbridged plants the old view. The whole-circuit
+   benches and shift_gap now drive CLK from 0 to VDDL with 1 ns edges through 100 ohm, and
+   shift_gap gave the figures of the CI run at 6964467 to within 0.1 ns and 0.01% (gaps 20.17 to
+   20.45 ns, shifter delay 1.79 ns and width error 2.00% worst).
+
+No reset at fast_hot with an analog clock
+   Symptom: with the bridged clock in the whole-circuit benches, startup at fast_hot with RST_N
+   rising at 10 ns ended with VOUT at 0.55 V: BYP and CLMP were low from 15 ns on, as after 1536
+   clocks. Cause: RST_N is low from time zero, so the sequencer's model sees no falling edge of
+   it, and its asynchronous reset acts only at a rising clock edge while RST_N is low. The event
+   clock rose at 10.02 ns, 1 ns before the reset edge reached d_cosim; the bridged clock's first
+   rising edge reaches d_cosim at the end of its 1 ns ramp plus the bridge's 100 ps, about
+   11.1 ns, as RST_N does, and at fast_hot the reset won, so the sequencer started unreset. The
+   silicon's flops are held by the level. Fix: the benches' clock rises at 5 ns and every 20 ns
+   after, so a rising edge falls inside each reset and every reset edge (10 ns, 0.5, 1, 3 and
+   10.01 us) lies 5 ns from the nearest rising edge. The fast_hot case then held BYP and CLMP
+   high through reset.
+
+Run time of a clock that ngspice resolves
+   An analog clock costs time steps that an event clock did not. load_step at tt, run by hand from
+   its signoff folder with ``rusage``: 37 s of analysis with the event clock at CLK (10,054
+   accepted points, 35,262 iterations); 207 s with a PULSE source (65,579 points, 179,328
+   iterations), because each of its four corners a period cuts the next step to a tenth of the
+   step before; 120 s with the same ramps made by a dac_bridge timed by an event oscillator
+   (29,201 points, 113,783 iterations), whose ramp ends are temporary breakpoints with no such cut.
+   The whole-circuit benches use the bridge; logic_clock and shift_gap, which are short, the PULSE
+   source. The figures moved by 0.7 mV at most: undershoot 31.43, 32.08 and 32.01 mV, overshoot
+   32.95, 33.25 and 33.25 mV, kick 0.730, 0.725 and 0.723 mV (event clock, PULSE, bridge). KLU
+   saved 10% on regulate at tt with the PULSE clock (414 s against 458 s) and is not used.
+
 Settling term that only took three values
    ngspice's meas keeps seven significant digits, so VH itself is known to 1 uV and the drift of a
    window came out as 0 or 1 uV. Fix: the whole-circuit benches form VH - VSCALE in uV before meas,
