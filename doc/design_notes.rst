@@ -525,11 +525,19 @@ Run time of a clock that ngspice resolves
    accepted points, 35,262 iterations); 207 s with a PULSE source (65,579 points, 179,328
    iterations), because each of its four corners a period cuts the next step to a tenth of the
    step before; 120 s with the same ramps made by a dac_bridge timed by an event oscillator
-   (29,201 points, 113,783 iterations), whose ramp ends are temporary breakpoints with no such cut.
-   The whole-circuit benches use the bridge; logic_clock and shift_gap, which are short, the PULSE
-   source. The figures moved by 0.7 mV at most: undershoot 31.43, 32.08 and 32.01 mV, overshoot
+   (29,201 points, 113,783 iterations). The whole-circuit benches use the bridge; logic_clock and
+   shift_gap, which are short, the PULSE source. The figures moved by 0.7 mV at most: undershoot 31.43, 32.08 and 32.01 mV, overshoot
    32.95, 33.25 and 33.25 mV, kick 0.730, 0.725 and 0.723 mV (event clock, PULSE, bridge). KLU
    saved 10% on regulate at tt with the PULSE clock (414 s against 458 s) and is not used.
+   On a 20 us cut of load_step at tt, a dac_bridge with 10 ps or 5 ns ramps, bridge delays of
+   1 ps or 1 ns at CLK or at the oscillator, and a PULSE source with ``minbreak`` 1.5 ns all took
+   10,249 to 23,080 points against 3,479 with the event clock, and a smooth behavioural clock
+   (tanh of a sine) into a 20 fF pin 48,419, so no source tried came nearer. In the clean-clone CI
+   run at a9f54a2 the whole-circuit runs took 2.3 to 4.2 times their times in the run at 6964467
+   (regulate 298 to 313 s against 117 to 137 s, trim 605 to 639 s against 203 to 270 s,
+   load_step 157 to 164 s against 45 to 67 s, startup 660 to 685 s against 159 to 164 s), and CI
+   took 2692 s against 1112 s, over the 30 minutes it aims at; the row cpu_budget in
+   signoff/pending records it.
 
 Settling term that only took three values
    ngspice's meas keeps seven significant digits, so VH itself is known to 1 uV and the drift of a

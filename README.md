@@ -51,13 +51,17 @@ Two-stage loop, and signoff/pending). The figures below are those of the single-
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 6964467, on
-2026-12-24, which took 1112 s on 8 cores and closed with 164 passed, 0 failed (`signoff run
-signoff/pocketldo.toml` 959 s of that, its planted faults 78 s). All nine configurations in
-signoff/ end SIGNOFF PASS. The list of open items (signoff/pending) still holds the CPU budget of
-the plan, two rows on Magic's extraction, the error amplifier's load offset at one crossing and
-the three leaves of the later loop (ea_quiet, ssf, sc_notch) that are not built yet, so no release
-can be cut.
+The figures below come from one run of `.ci/run` on a clean clone of commit a9f54a2, on
+2026-12-24, which took 2692 s on 8 cores and closed with 196 passed, 0 failed (`signoff run
+signoff/pocketldo.toml` 2379 s of that, its planted faults 128 s). pocketldo and the eight block
+configurations of the macro end SIGNOFF PASS; ea_quiet and ssf end SIGNOFF OPEN on the kit's
+MIM.gR alone. In that run every whole-circuit bench drives CLK from 0 to VDDL with 1 ns edges
+through 100 ohm, as the chip does, which made those benches about three times slower than with the
+event clock they had before, so CI misses the 30 minutes it aims at. The list of open items
+(signoff/pending) holds that CPU budget, two rows on Magic's extraction, the error amplifier's
+load offset at one crossing, the two leaves of the later loop that are drawn but not in the macro
+(ea_quiet, ssf), the MIM.gR finding, and sc_notch, which is not built yet, so no release can be
+cut.
 
 Every analog block is simulated as its extracted layout (capacitance only) in every row, with the
 pass device's straps as hand-computed resistances and the routes between blocks as wire estimates.
@@ -67,16 +71,16 @@ fast_hot corners unless a row names fewer, and over the fixed mismatch seeds whe
 
 | row | limit | worst | where |
 |---|---|---|---|
-| function_typ: untrimmed VOUT error at code 16 | at most 12 mV | 1.54 mV | tt |
-| function: the same at every corner | at most 30 mV | 3.93 mV | fast_hot |
-| vout_trimmed: VOUT error after trim, reference at -1% and +1% | at most 6 mV | 2.24 mV | slow_cold, VREF 1.3365 V |
-| vout_trimmed_mismatch: the same with 6 seeds at tt | at most 6 mV | 1.55 mV | seed 5, VREF 1.3365 V |
+| function_typ: untrimmed VOUT error at code 16 | at most 12 mV | 1.57 mV | tt |
+| function: the same at every corner | at most 30 mV | 3.94 mV | fast_hot |
+| vout_trimmed: VOUT error after trim, reference at -1% and +1% | at most 6 mV | 2.20 mV | slow_cold, VREF 1.3365 V |
+| vout_trimmed_mismatch: the same with 6 seeds at tt | at most 6 mV | 1.54 mV | seed 5, VREF 1.3365 V |
 | untrimmed_spread (stretch) | at most 30 mV | 13.9 mV | fast_hot, VREF 1.3635 V |
 | trim_range, 6 seeds | at least 2.5% | 2.528% | slow_cold, seed 2 |
 | trim_step, 6 seeds | at most 2 mV | 1.966 mV | fast_hot, seed 1 |
 | tone_rejection: 2 kHz on VREF at VOUT, on the model | at least 20 dB | 26.19 dB | fast_hot |
 | ripple at the sampling rate | at most 0.5 mV | 0.004 mV | slow_cold |
-| undershoot, 0.1 to 10 mA in 1 us | at most 80 mV | 35.8 mV | fast_hot |
+| undershoot, 0.1 to 10 mA in 1 us | at most 80 mV | 36.4 mV | fast_hot |
 | phase_margin, 0.1 and 10 mA | at least 45 deg | 84.3 deg | fast_hot |
 | startup, 10 us rail ramp to within 1% | at most 50 us | 15.0 us | slow_cold |
 | quiescent current at 0.1 mA | at most 120 uA | 56.0 uA | tt |
@@ -99,10 +103,11 @@ The project's own rows, from the design reviews, and the row of each block's own
 | hold_gap_open, hold_gap_close | at least 5 ns | 20.3, 20.2 ns | slow_cold |
 | shift_delay, shift_width | at most 5 ns, 5% | 1.79 ns, 2.00% | slow_cold, fast_hot |
 | shift_ramp | 1 | 1 | every corner |
+| logic_clock_pulses: SMP pulses in 6 us after RST_N, ldo_logic clocked from 0 to VDDL through 100 ohm | 2 | 2 | every corner |
 | overshoot, 10 to 0.1 mA in 1 us | at most 60 mV | 38.7 mV | fast_hot |
 | load_kick: VOUT against an edge's direction | at most 10 mV | 1.1 mV | slow_cold |
-| load_settle: from 5 us after each edge | at most 5 mV | 0.001 mV | tt |
-| undershoot, overshoot, load_kick, load_settle, 6 seeds at tt | 80, 60, 10, 5 mV | 31.8, 34.6, 1.2, 0.001 mV | seeds 6, 5, 3, 2 |
+| load_settle: from 5 us after each edge | at most 5 mV | 0.002 mV | fast_hot |
+| undershoot, overshoot, load_kick, load_settle, 6 seeds at tt | 80, 60, 10, 5 mV | 32.5, 34.9, 1.2, 0.001 mV | seeds 6, 5, 3, 1 |
 | gain_margin, 0.1 and 10 mA | at least 10 dB | 17.7 dB | tt |
 | loop_level: largest loop gain beyond 4 x crossover | at most -10 dB | -12.4 dB | slow_cold |
 | loop_crossings | 1 | 1 | every corner |
@@ -125,20 +130,22 @@ The project's own rows, from the design reviews, and the row of each block's own
 The rejection at 1 MHz, printed and judged by no row, is 22.7 dB worst (slow_cold). The loop
 crosses over at 402 to 613 kHz at 0.1 mA and 803 kHz to 1.18 MHz at 10 mA.
 
-The eight drawn cells have zero DRC errors in the kit's KLayout deck and match LVS. Six planted
+The eight drawn cells have zero DRC errors in the kit's KLayout deck and match LVS. Seven planted
 faults are caught in CI:
 
 | fault (tests/faults/) | slip | caught by |
 |---|---|---|
-| level_shift_strong_latch | the level shifter's latch PMOS drawn 2 um wide instead of 0.5 um, in layout and schematic | shift_width, 6.41% at slow_cold |
+| level_shift_strong_latch | the level shifter's latch PMOS drawn 2 um wide instead of 0.5 um, in layout and schematic | shift_width, 6.53% at slow_cold |
 | hold_cap_columns | C_hold drawn three units wide instead of seven | tone_rejection through the model's block runs, 18.9 dB at fast_hot |
 | clamp_amp_pair_gate | a clamp-amplifier finger's gate contact on the wrong track | LVS |
 | ldo_seq_hold_window | the sequencer's hold window taken from the counts after the edge | logic_bench, 54 failures |
+| ldo_logic_clock_unbridged | CLK taken straight into d_cosim, without its bridge at half of VDDL | logic_clock_pulses, 0 pulses at every corner |
 | cc_on_pass_gate | Cc's top plates on the PG track instead of COMP, in layout and schematic | rail_rejection, 12.0 dB at slow_cold |
 | divider_short_unit | tap unit RU16 drawn as two 5.175 um pieces, which LVS merges back into one | divider_step (signoff/trim_divider.toml), 2.017 mV at fast_hot |
 
 The four crossings of the ranges that the corners leave out were run with `make crossings` on
-this design, with every block drawn; doc/design_notes.rst has that run. Every row it judges was
+this circuit, with every block drawn, before CLK was driven as an analog clock, and not again
+since; doc/design_notes.rst has that run. Every row it judges was
 met there, and one figure outside CI's rows is over a limit: the error amplifier's unseeded load
 offset at ff_hot_low, 2.16 mV against the 2 mV that ea_load_offset holds at tt, which is listed in
 signoff/pending. The datasheet
@@ -210,22 +217,23 @@ sign-off", since only `signoff run` signs off.
 
 | bench | configuration | what it simulates | time at one corner |
 |---|---|---|---|
-| regulate | pocketldo | whole circuit at code 16, 0.1 then 10 mA in one 87 us transient | 117 to 137 s |
-| trim | pocketldo | the tester's trim procedure, two whole-circuit transients | 203 to 270 s |
-| load_step | pocketldo | 0.1 to 10 mA and back with 1 us edges | 45 to 67 s |
-| startup | pocketldo | 10 us rail ramp, RST_N rising at 0 or 10 us, both loads (four transients) | 159 to 164 s |
+| regulate | pocketldo | whole circuit at code 16, 0.1 then 10 mA in one 87 us transient | 298 to 313 s |
+| trim | pocketldo | the tester's trim procedure, two whole-circuit transients | 605 to 639 s |
+| load_step | pocketldo | 0.1 to 10 mA and back with 1 us edges | 157 to 164 s |
+| startup | pocketldo | 10 us rail ramp, RST_N rising at 0 or 10 us, both loads (four transients) | 660 to 685 s |
 | psr | pocketldo | rail to VOUT rejection in the hold state | 8 s |
 | noise | pocketldo | output noise of the hold state | 8 s |
 | model | pocketldo | block runs of the extracted filter and loop, then the real-number model | 43 to 69 s |
-| divider | pocketldo | trim divider with its load, all 32 codes | 18 to 41 s |
+| divider | pocketldo | trim divider with its load, all 32 codes | 16 to 39 s |
 | divider_heads | pocketldo | rppd head share of each divider section | under 1 s |
 | loop | pocketldo | regulation loop gain, broken at the error amplifier | 3 s |
 | ea_offset | pocketldo | error amplifier offset at 0.1 and 10 mA | 3 s without seeds |
 | clamp_engaged | pocketldo | regulation at 10 mA with the gate clamp on | 10 s |
 | clamp_loop | pocketldo | clamp_amp in its unity-gain loop, hold state | 2 s |
 | bias_start | pocketldo | bias start-up on a 10 us rail ramp | 1 s |
-| hold_offset | pocketldo | settled hold offset of the sampled filter through the real gate drive | 128 to 135 s |
-| shift_gap | pocketldo | gaps between the S3 and S1/S2 gates through the level shifters | 12 s |
+| hold_offset | pocketldo | settled hold offset of the sampled filter through the real gate drive | 144 to 152 s |
+| shift_gap | pocketldo | gaps between the S3 and S1/S2 gates through the level shifters | 25 to 29 s |
+| logic_clock | pocketldo | ldo_logic alone, clocked from 0 to VDDL through 100 ohm, SMP pulses counted after RST_N | 7 to 8 s |
 | logic | pocketldo | ldo_seq in Icarus (no corners) | under 1 s |
 | flow | pocketldo | ldo_seq through the OpenROAD flow (no corners) | about 90 s |
 | clamp_amp_loop | clamp_amp | drawn clamp alone in its unity-gain loop | 1 s |
@@ -237,8 +245,8 @@ sign-off", since only `signoff run` signs off.
 | clamp_limit | gate_clamp | drawn clamp with VOUT held at 0 V, a kit PMOS as the pass device | 2 s |
 | shift_pulse | level_shift | drawn shifter passing a 20 ns pulse from sg13g2_buf_2 | 3 s |
 
-The times of regulate, trim, load_step, startup, hold_offset and divider are those of the CI
-run at 6964467 (run folders' file times, eight runs sharing 8 cores), model's from the run at
+The times of regulate, trim, load_step, startup, hold_offset, divider, shift_gap and logic_clock
+are those of the CI run at a9f54a2 (run folders' file times, eight runs sharing 8 cores), model's from the run at
 35632c8 and the flow's from doc/design_notes.rst. The others were measured at tt on 8 cores at a
 load of 1 to 3, with `signoff sim signoff/pocketldo.toml BENCH --corner tt --samples 0 --out DIR`
 (the block benches with their own configurations, under a load of 5 to 10).
