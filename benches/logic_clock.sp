@@ -4,9 +4,9 @@ logic_clock: ldo_logic clocked at CLK as the chip clocks it, sampling pulses cou
 
 * The chip's clock tree drives CLK from VDDL: a 50 MHz square wave from 0 to VDDL with 1 ns edges,
 * through 100 ohm, rising at 5 ns and every 20 ns after, so no clock edge meets the reset edge.
-* RST_N rises at 0.5 us through one of the kit's buffers on VDDL. The sequencer
-* gives SMP 128 clocks after RST_N rises and every 128 clocks after that, so two pulses fall in
-* the 6 us after reset and none before it.
+* RST_N rises at 0.5 us through one of the kit's buffers on VDDL. In reset the sequencer holds
+* SMP high; after RST_N rises it gives SMP on the 128th clock and every 128 clocks after that, so
+* two pulses fall in the 6 us after the reset edge, where the count starts.
 .param t_reset=0.5u
 
 vvddl vddl_src 0 {vddl}
