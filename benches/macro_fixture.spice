@@ -13,15 +13,23 @@ Rreference vref_src vref 100
 * 50 MHz clock from 0 to VDDL with 1 ns edges through 100 ohm, as the chip's clock tree drives
 * CLK. A dac_bridge timed by an event oscillator makes the ramps: the waveform of a PULSE source,
 * which would cut the time-step to a tenth at each of its corners (load_step took half as long
-* again with it). CLK rises at 5 ns and every 20 ns after: the sequencer's model takes its
-* asynchronous reset only on an edge, so a rising clock edge must fall while RST_N is low, and
-* each bench's reset edge (10 ns, 3 us, 10.01 us) lies 5 ns or more from a rising edge. Reset
-* with a real edge.
+* again with it). The oscillator rises at 5 ns and every 20 ns after. CLK is held at 0 while
+* RST_N is low, as the pin table has it run only while RST_N is high: a latch, open while the
+* oscillator is low, takes RST_N's level, so the clock starts on the first whole pulse after
+* RST_N rises, as a clock gate does.
 Vclock_control clock_control 0 1
 Aclock clock_control clock_d clock_50m
 .model clock_50m d_osc(cntl_array=[0 2] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=90
 + rise_delay=20p fall_delay=20p)
-Aclock_drive [clock_d] [clock_src] clock_drive
+Aclock_run [rst_n] [run_d] clock_run
+.model clock_run adc_bridge(in_low={0.49*vddl} in_high={0.51*vddl} rise_delay=1p fall_delay=1p)
+Aclock_low clock_d clock_low_d clock_low
+.model clock_low d_inverter(rise_delay=1p fall_delay=1p)
+Aclock_latch run_d clock_low_d NULL NULL run_q NULL clock_latch
+.model clock_latch d_dlatch(data_delay=1p enable_delay=1p ic=0)
+Aclock_gate [clock_d run_q] clock_gated_d clock_gate
+.model clock_gate d_and(rise_delay=1p fall_delay=1p)
+Aclock_drive [clock_gated_d] [clock_src] clock_drive
 .model clock_drive dac_bridge(out_low=0 out_high={vddl} out_undef={vddl} input_load=1f
 + t_rise=1n t_fall=1n)
 Rclock clock_src clk 100

@@ -19,8 +19,8 @@ Rload vout 0 {1.2/load}
 * Each case runs to 60 us. VH still moves toward VSCALE with the filter's time constant of
 * milliseconds, so final is VOUT over the last 2.56 us plus VSCALE - VH over the same period (the
 * settled hold offset, under 2 mV, is left out). Settling is the last time VOUT leaves the 1% band.
-* A case whose final VOUT is more than 30 mV from 1.200 V, or that never reached the band, voids
-* the figure.
+* A case whose VOUT over the last 2.56 us, or whose final, is more than 30 mV from 1.200 V, or that
+* never reached the band, voids the figure.
 .control
 let worst = 0
 let cases = 0
@@ -45,6 +45,9 @@ foreach reset 10n 10.01u
       set dead = 1
     end
     if abs(final - 1.2) gt 0.03
+      set dead = 1
+    end
+    if abs(vout_end - 1.2) gt 0.03
       set dead = 1
     end
     meas tran t_high when v(vout)=high cross=last
