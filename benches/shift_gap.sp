@@ -2,8 +2,9 @@ shift_gap: gaps between the S3 and S1/S2 gates through ldo_logic and the level s
 
 .include ../spice/ldo_logic.spice
 
-* The ramp check runs first (ramp=1), the gap run second. d_cosim keeps its state across a reset,
-* and a reset input held low through a later run does not reach it, while a rising edge does.
+* The ramp check runs first (ramp=1), the gap run second: in a later transient of one session the
+* sequencer's view passes on only the outputs that differ from their values at the end of the run
+* before, and the rest stay at 0 (doc/design_notes.rst, A later transient's sequencer outputs).
 .param ramp=1
 .param rst_at={1u + ramp} vin_start={vdd*(1 - ramp)}
 
@@ -14,7 +15,7 @@ vvddl vddl_src 0 {vddl}
 rvddl vddl_src vddl 0.5
 
 * reset, and the clock from 0 to VDDL with 1 ns edges through 100 ohm, as the chip drives CLK,
-* rising at 5 ns and every 20 ns after, away from the reset edge
+* rising at 5 ns and every 20 ns after
 vrst rst_src 0 pwl(0 0 {rst_at} 0 {rst_at+1n} {vddl})
 rrst rst_src rst_n 1k
 crst rst_n 0 5f

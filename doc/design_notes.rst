@@ -449,11 +449,19 @@ Timestep collapse at the first sequencer edges in trim
    trim repeated a collapsed procedure in a new session with a 2 ns maximum step. The cause was
    found later (Timestep collapse at the first sequencer edge, below), and the repeat is gone.
 
-d_cosim keeps its state across reset
+A later transient's sequencer outputs
    Symptom: shift_gap's rail-ramp check read the sequencer released although RST_N was held low for
-   the whole run. Cause: the check was the second transient of its session, and a reset input held
-   low through a later run did not reach the compiled model, while a rising edge after a low start
-   does (trim's verify run resets correctly). Fix: the ramp check is the first transient.
+   the whole run. Cause: the check was the second transient of its session. ngspice's Verilator
+   shim keeps, across the transients of one session, the last value it passed on for each output
+   and passes on only changes from it, while d_cosim starts each transient's outputs at 0. The run
+   before ended inside the first 1024 clocks with BYP and CLMP high, so in the check, held in
+   reset, they stayed at 0. A hand run of ldo_logic alone at tt showed it: a 22 us transient that
+   ended with CLMP released and BYP high, then a 3 us transient in reset, read CLMP and SMP high
+   and BYP at 0. (This note first read the cause as a reset that did not reach the model.) Fix:
+   the ramp check is the first transient. startup's and trim's later transients follow runs that
+   ended with BYP and CLMP released, so those outputs are passed on; SMP would not be if a run
+   ended inside a sampling pulse, which startup's runs do not and trim's were not checked for.
+   The shim is ngspice's, so signoff/pending lists this.
 
 Drift measured to only six digits
    ngspice's meas prints six significant digits, so hold-node drifts came out in steps of 1 uV. The
@@ -514,10 +522,10 @@ No reset at fast_hot with an analog clock
    clock rose at 10.02 ns, 1 ns before the reset edge reached d_cosim; the bridged clock's first
    rising edge reaches d_cosim at the end of its 1 ns ramp plus the bridge's 100 ps, about
    11.1 ns, as RST_N does, and at fast_hot the reset won, so the sequencer started unreset. The
-   silicon's flops are held by the level. Fix: the benches' clock rises at 5 ns and every 20 ns
-   after, so a rising edge falls inside each reset and every reset edge (10 ns, 0.5, 1, 3 and
-   10.01 us) lies 5 ns from the nearest rising edge. The fast_hot case then held BYP and CLMP
-   high through reset.
+   silicon's flops are held by the level. Fix, first in the benches: their clock rose at 5 ns
+   and every 20 ns after, so a rising edge fell inside each reset and every reset edge lay 5 ns
+   from the nearest rising edge. The fast_hot case then held BYP and CLMP high through reset. The
+   view itself was mended later (Sequencer view unreset without a clock in reset, below).
 
 Run time of a clock that ngspice resolves
    An analog clock costs time steps that an event clock did not. load_step at tt, run by hand from
@@ -538,6 +546,25 @@ Run time of a clock that ngspice resolves
    load_step 157 to 164 s against 45 to 67 s, startup 660 to 685 s against 159 to 164 s), and CI
    took 2692 s against 1112 s, over the 30 minutes it aims at; the row cpu_budget in
    signoff/pending records it.
+
+Sequencer view unreset without a clock in reset
+   Symptom: with RST_N low from time zero and CLK held at 0 until 5 ns after RST_N rose, as the
+   pin table allows, ldo_logic released CLMP and BYP 0.069 to 0.086 clock periods after RST_N at
+   tt, slow_cold and fast_hot (bench logic_clock), against the 1024th and 1536th clock edge. With
+   the whole-circuit fixture's clock held at 0 the same way, startup at tt ended at VOUT 0.585 V
+   with RST_N at 10 ns and 1.184 V with RST_N at 10.01 us, so it had no settling time. Cause: the
+   compiled model takes its asynchronous reset only at an edge, a falling rst_n or a rising clock
+   while rst_n is low. Its registers start at zero, the wrapper forced only the outputs while
+   RST_N was low, and the bench clocks that ran through reset had hidden it (No reset at fast_hot
+   with an analog clock, above). Fix: ldo_logic gives the model a third input, a power-up marker
+   that is high at time zero and falls through half of VDDL at 0.5 ns, and the wrapper resets the
+   sequencer on rst_n OR that marker, so with RST_N low the marker's edge resets it and RST_N's
+   level holds it, without a clock. ldo_seq, the RTL the flow builds, is unchanged. logic_clock
+   then gives 1023.3 and 1535.3 clock periods at every corner (rows logic_clamp_release and
+   logic_bypass_release), and the fault ldo_seq_reset_by_edge plants the old reset. The
+   whole-circuit fixture keeps its clock at 0 while RST_N is low, through a latch and a gate on
+   the event oscillator, so its clock starts on the first whole pulse after RST_N; the first
+   clock edge after each of the fixture benches' reset edges comes at the same time as before.
 
 Settling term that only took three values
    ngspice's meas keeps seven significant digits, so VH itself is known to 1 uV and the drift of a

@@ -136,9 +136,9 @@ Review of the first circuit
 ---------------------------
 
 The landed whole circuit was read again at its corners, netlists and CI run logs, with a few cases
-simulated. Cases T1 to T10 were mended in the circuit or the benches, and T11 once the divider
-was drawn. Figures are from ``signoff sim`` on the extracted sample_core and clamp_amp unless
-marked schematic.
+simulated. Cases T1 to T10 were mended in the circuit or the benches, T11 once the divider was
+drawn, and T12 and T13 in the sequencer's ngspice view. Figures are from ``signoff sim`` on the
+extracted sample_core and clamp_amp unless marked schematic.
 
 .. list-table::
    :header-rows: 1
@@ -234,6 +234,12 @@ marked schematic.
      - high
      - Bridged at half of VDDL, like RST_N; whole-circuit benches drive CLK 0 to VDDL through 100 ohm.
      - ``logic_clock_pulses`` at every corner.
+   * - T13
+     - The sequencer's model, reset only by an edge, started unreset without a clock in reset,
+       releasing BYP and CLMP at RST_N.
+     - high
+     - A power-up edge resets it; bench clocks start at RST_N.
+     - ``logic_clamp_release``, ``logic_bypass_release``, ``startup``.
 
 Review of the third-step plan
 -----------------------------

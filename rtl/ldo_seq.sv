@@ -47,26 +47,34 @@ module ldo_seq (
 endmodule
 
 // Wrapper for ngspice's d_cosim, which takes one input and one output vector, most significant
-// bit first: the instance reads [rst_n clk] and drives [smp hold byp clmp].
+// bit first: the instance reads [powerup rst_n clk] and drives [smp hold byp clmp].
+//
+// The compiled model takes the asynchronous reset only at an edge: a falling edge of its rst_n, or
+// a rising clock edge while rst_n is low. Its registers start at zero, where the silicon's flops
+// are held by RST_N's level from power-up. ldo_logic's powerup input is high at time zero and
+// falls once, 0.5 ns later, so the sequencer's rst_n falls then if RST_N is low, and from that
+// edge on the reset holds without a clock. The outputs show the reset levels whenever RST_N is
+// low, that first half nanosecond included. A simulation that starts with RST_N high gets no
+// reset: its registers start at zero, where the silicon's are unknown.
 module ldo_seq_cosim (
-    input  logic [1:0] in,
+    input  logic [2:0] in,
     output logic [3:0] out
 );
 
+    logic powerup, rst_n, clk;
     logic smp, hold, byp, clmp;
 
+    assign {powerup, rst_n, clk} = in;
+
     ldo_seq sequencer (
-        .clk  (in[0]),
-        .rst_n(in[1]),
+        .clk  (clk),
+        .rst_n(rst_n | powerup),
         .smp  (smp),
         .hold (hold),
         .byp  (byp),
         .clmp (clmp)
     );
 
-    // The compiled model acts on the reset only at its falling edge, so a simulation that starts in
-    // reset would show zeros until then. An asynchronous-reset flip-flop is held while reset is
-    // low, from power-up on, and the wrapper shows exactly that.
-    assign out = in[1] ? {smp, hold, byp, clmp} : 4'b1011;
+    assign out = rst_n ? {smp, hold, byp, clmp} : 4'b1011;
 
 endmodule

@@ -9,8 +9,14 @@
 arst [RST_N] [rst_d] ldo_logic_adc
 aclk [CLK] [clk_d] ldo_logic_adc
 
-* sequencer, input vector [rst_n clk], output vector [smp hold byp clmp]
-aseq [rst_d clk_d] [smp_d hold_d byp_d clmp_d] ldo_logic_seq
+* power-up marker, high at time zero and through half of VDDL at 0.5 ns: the model takes its
+* asynchronous reset only at an edge, so with RST_N low this edge resets it and RST_N's level then
+* holds it, as the level holds the silicon's flops from power-up (see ldo_seq_cosim)
+vpowerup powerup VSS pwl(0 {vddl} 1n 0)
+apowerup [powerup] [powerup_d] ldo_logic_adc
+
+* sequencer, input vector [powerup rst_n clk], output vector [smp hold byp clmp]
+aseq [powerup_d rst_d clk_d] [smp_d hold_d byp_d clmp_d] ldo_logic_seq
 
 * ideal levels, so every output is rebuilt by a real buffer on VDDL
 adac [smp_d hold_d byp_d clmp_d] [smp_a hold_a byp_a clmp_a] ldo_logic_dac
