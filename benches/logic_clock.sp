@@ -54,21 +54,34 @@ if smp_pulses ge 2
   print first_smp_clocks smp_period_clocks
 end
 
-* the releases, each timed only if its output was high, held by the reset, at the reset edge
+* the releases, each timed only if its output was high, held by the reset, at the reset edge and
+* fell below half of VDDL after it
+let low_after = (time gt t_rst)*(v(clmp) lt lhalf)
+let clmp_fell = vecmax(low_after)
 meas tran clmp_at_reset find v(clmp) at=$&t_rst
-if clmp_at_reset gt lhalf
-  meas tran t_clmp when v(clmp)=$&lhalf fall=1 from=$&t_rst
-  let clamp_release_clocks = (t_clmp - t_rst)*50e6
-  print clamp_release_clocks
-else
+if clmp_at_reset lt lhalf
   echo "logic_clock: CLMP was low at the reset edge, so no clamp release time"
-end
-meas tran byp_at_reset find v(byp) at=$&t_rst
-if byp_at_reset gt lhalf
-  meas tran t_byp when v(byp)=$&lhalf fall=1 from=$&t_rst
-  let bypass_release_clocks = (t_byp - t_rst)*50e6
-  print bypass_release_clocks
 else
+  if clmp_fell lt 0.5
+    echo "logic_clock: CLMP did not fall after the reset edge, so no clamp release time"
+  else
+    meas tran t_clmp when v(clmp)=$&lhalf fall=1 from=$&t_rst
+    let clamp_release_clocks = (t_clmp - t_rst)*50e6
+    print clamp_release_clocks
+  end
+end
+let low_after = (time gt t_rst)*(v(byp) lt lhalf)
+let byp_fell = vecmax(low_after)
+meas tran byp_at_reset find v(byp) at=$&t_rst
+if byp_at_reset lt lhalf
   echo "logic_clock: BYP was low at the reset edge, so no bypass release time"
+else
+  if byp_fell lt 0.5
+    echo "logic_clock: BYP did not fall after the reset edge, so no bypass release time"
+  else
+    meas tran t_byp when v(byp)=$&lhalf fall=1 from=$&t_rst
+    let bypass_release_clocks = (t_byp - t_rst)*50e6
+    print bypass_release_clocks
+  end
 end
 .endc
