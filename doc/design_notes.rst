@@ -552,19 +552,25 @@ Sequencer view unreset without a clock in reset
    pin table allows, ldo_logic released CLMP and BYP 0.069 to 0.086 clock periods after RST_N at
    tt, slow_cold and fast_hot (bench logic_clock), against the 1024th and 1536th clock edge. With
    the whole-circuit fixture's clock held at 0 the same way, startup at tt ended at VOUT 0.585 V
-   with RST_N at 10 ns and 1.184 V with RST_N at 10.01 us, so it had no settling time. Cause: the
+   with RST_N at 10 ns and 1.184 V with RST_N at 10.01 us, so it had no settling time (both
+   ``signoff sim`` at 669ae3b, extracted blocks and schematic buffers). Cause: the
    compiled model takes its asynchronous reset only at an edge, a falling rst_n or a rising clock
    while rst_n is low. Its registers start at zero, the wrapper forced only the outputs while
    RST_N was low, and the bench clocks that ran through reset had hidden it (No reset at fast_hot
    with an analog clock, above). Fix: ldo_logic gives the model a third input, a power-up marker
    that is high at time zero and falls through half of VDDL at 0.5 ns, and the wrapper resets the
    sequencer on rst_n OR that marker, so with RST_N low the marker's edge resets it and RST_N's
-   level holds it, without a clock. ldo_seq, the RTL the flow builds, is unchanged. logic_clock
-   then gives 1023.3 and 1535.3 clock periods at every corner (rows logic_clamp_release and
-   logic_bypass_release), and the fault ldo_seq_reset_by_edge plants the old reset. The
-   whole-circuit fixture keeps its clock at 0 while RST_N is low, through a latch and a gate on
-   the event oscillator, so its clock starts on the first whole pulse after RST_N; the first
-   clock edge after each of the fixture benches' reset edges comes at the same time as before.
+   level holds it, without a clock. ldo_seq, the RTL the flow builds, is unchanged. In the
+   clean-clone CI run at d3f7ea9 logic_clock gave 1023.3 and 1535.3 clock periods at every corner
+   (rows logic_clamp_release and logic_bypass_release), startup settled in 11.4, 15.0 and 9.5 us
+   at tt, slow_cold and fast_hot, and the fault ldo_seq_reset_by_edge, which plants the old reset,
+   was caught at 0.069 clock periods. The whole-circuit fixture keeps its clock at 0 while RST_N
+   is low, through a latch and a gate on the event oscillator, so its clock starts on the first
+   whole pulse after RST_N. With the oscillator's phase the first clock edge after each of the
+   fixture benches' reset edges (10 ns, 3 us, 10.01 us) falls where it fell before, 25 ns, 3.005
+   us and 10.025 us (a hand run of the gate alone gave 10.0255 us at half of VDDL). In the CI run
+   at d3f7ea9 no figure of the datasheet moved from the run at a9f54a2 by more than 0.2% (ripple
+   3.418 to 3.424 uV at tt, function_typ 1.575 to 1.574 mV).
 
 Settling term that only took three values
    ngspice's meas keeps seven significant digits, so VH itself is known to 1 uV and the drift of a

@@ -51,17 +51,18 @@ Two-stage loop, and signoff/pending). The figures below are those of the single-
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit a9f54a2, on
-2026-12-24, which took 2692 s on 8 cores and closed with 196 passed, 0 failed (`signoff run
-signoff/pocketldo.toml` 2379 s of that, its planted faults 128 s). pocketldo and the eight block
+The figures below come from one run of `.ci/run` on a clean clone of commit d3f7ea9, on
+2026-12-25, which took 2651 s on 8 cores and closed with 196 passed, 0 failed (`signoff run
+signoff/pocketldo.toml` 2346 s of that, its planted faults 128 s). pocketldo and the eight block
 configurations of the macro end SIGNOFF PASS; ea_quiet and ssf end SIGNOFF OPEN on the kit's
 MIM.gR alone. In that run every whole-circuit bench drives CLK from 0 to VDDL with 1 ns edges
-through 100 ohm, as the chip does, which made those benches about three times slower than with the
-event clock they had before, so CI misses the 30 minutes it aims at. The list of open items
-(signoff/pending) holds that CPU budget, two rows on Magic's extraction, the error amplifier's
-load offset at one crossing, the two leaves of the later loop that are drawn but not in the macro
-(ea_quiet, ssf), the MIM.gR finding, and sc_notch, which is not built yet, so no release can be
-cut.
+through 100 ohm, as the chip does, held at 0 while RST_N is low, which made those benches about
+three times slower than with the event clock they had before, so CI misses the 30 minutes it aims
+at. The list of open items (signoff/pending) holds that CPU budget, two rows on Magic's
+extraction, the error amplifier's load offset at one crossing, the two leaves of the later loop
+that are drawn but not in the macro (ea_quiet, ssf), the MIM.gR finding, a limit of the
+sequencer's ngspice view in a later transient of one session, and sc_notch, which is not built
+yet, so no release can be cut.
 
 Every analog block is simulated as its extracted layout (capacitance only) in every row, with the
 pass device's straps as hand-computed resistances and the routes between blocks as wire estimates.
@@ -104,6 +105,7 @@ The project's own rows, from the design reviews, and the row of each block's own
 | shift_delay, shift_width | at most 5 ns, 5% | 1.79 ns, 2.00% | slow_cold, fast_hot |
 | shift_ramp | 1 | 1 | every corner |
 | logic_clock_pulses: SMP pulses in 6 us after RST_N, ldo_logic clocked from 0 to VDDL through 100 ohm | 2 | 2 | every corner |
+| logic_clamp_release, logic_bypass_release: clock periods from RST_N to CLMP and BYP falling, CLK held at 0 in reset | 1023 to 1024, 1535 to 1536 | 1023.3, 1535.3 | every corner |
 | overshoot, 10 to 0.1 mA in 1 us | at most 60 mV | 38.7 mV | fast_hot |
 | load_kick: VOUT against an edge's direction | at most 10 mV | 1.1 mV | slow_cold |
 | load_settle: from 5 us after each edge | at most 5 mV | 0.002 mV | fast_hot |
@@ -130,7 +132,7 @@ The project's own rows, from the design reviews, and the row of each block's own
 The rejection at 1 MHz, printed and judged by no row, is 22.7 dB worst (slow_cold). The loop
 crosses over at 402 to 613 kHz at 0.1 mA and 803 kHz to 1.18 MHz at 10 mA.
 
-The eight drawn cells have zero DRC errors in the kit's KLayout deck and match LVS. Seven planted
+The eight drawn cells have zero DRC errors in the kit's KLayout deck and match LVS. Eight planted
 faults are caught in CI:
 
 | fault (tests/faults/) | slip | caught by |
@@ -140,6 +142,7 @@ faults are caught in CI:
 | clamp_amp_pair_gate | a clamp-amplifier finger's gate contact on the wrong track | LVS |
 | ldo_seq_hold_window | the sequencer's hold window taken from the counts after the edge | logic_bench, 54 failures |
 | ldo_logic_clock_unbridged | CLK taken straight into d_cosim, without its bridge at half of VDDL | logic_clock_pulses, 0 pulses at every corner |
+| ldo_seq_reset_by_edge | the sequencer's ngspice wrapper resets the model on RST_N alone, without the power-up edge | logic_clamp_release, 0.069 clock periods at fast_hot, missed at every corner |
 | cc_on_pass_gate | Cc's top plates on the PG track instead of COMP, in layout and schematic | rail_rejection, 12.0 dB at slow_cold |
 | divider_short_unit | tap unit RU16 drawn as two 5.175 um pieces, which LVS merges back into one | divider_step (signoff/trim_divider.toml), 2.017 mV at fast_hot |
 
@@ -217,23 +220,23 @@ sign-off", since only `signoff run` signs off.
 
 | bench | configuration | what it simulates | time at one corner |
 |---|---|---|---|
-| regulate | pocketldo | whole circuit at code 16, 0.1 then 10 mA in one 87 us transient | 298 to 313 s |
-| trim | pocketldo | the tester's trim procedure, two whole-circuit transients | 605 to 639 s |
-| load_step | pocketldo | 0.1 to 10 mA and back with 1 us edges | 157 to 164 s |
-| startup | pocketldo | 10 us rail ramp, RST_N rising at 0 or 10 us, both loads (four transients) | 660 to 685 s |
+| regulate | pocketldo | whole circuit at code 16, 0.1 then 10 mA in one 87 us transient | 301 to 335 s |
+| trim | pocketldo | the tester's trim procedure, two whole-circuit transients | 553 to 627 s |
+| load_step | pocketldo | 0.1 to 10 mA and back with 1 us edges | 156 to 163 s |
+| startup | pocketldo | 10 us rail ramp, RST_N rising at 0 or 10 us, both loads (four transients) | 682 to 711 s |
 | psr | pocketldo | rail to VOUT rejection in the hold state | 8 s |
 | noise | pocketldo | output noise of the hold state | 8 s |
 | model | pocketldo | block runs of the extracted filter and loop, then the real-number model | 43 to 69 s |
-| divider | pocketldo | trim divider with its load, all 32 codes | 16 to 39 s |
+| divider | pocketldo | trim divider with its load, all 32 codes | 22 to 37 s |
 | divider_heads | pocketldo | rppd head share of each divider section | under 1 s |
 | loop | pocketldo | regulation loop gain, broken at the error amplifier | 3 s |
 | ea_offset | pocketldo | error amplifier offset at 0.1 and 10 mA | 3 s without seeds |
 | clamp_engaged | pocketldo | regulation at 10 mA with the gate clamp on | 10 s |
 | clamp_loop | pocketldo | clamp_amp in its unity-gain loop, hold state | 2 s |
 | bias_start | pocketldo | bias start-up on a 10 us rail ramp | 1 s |
-| hold_offset | pocketldo | settled hold offset of the sampled filter through the real gate drive | 144 to 152 s |
-| shift_gap | pocketldo | gaps between the S3 and S1/S2 gates through the level shifters | 25 to 29 s |
-| logic_clock | pocketldo | ldo_logic alone, clocked from 0 to VDDL through 100 ohm, SMP pulses counted after RST_N | 7 to 8 s |
+| hold_offset | pocketldo | settled hold offset of the sampled filter through the real gate drive | 136 to 140 s |
+| shift_gap | pocketldo | gaps between the S3 and S1/S2 gates through the level shifters | 28 to 33 s |
+| logic_clock | pocketldo | ldo_logic alone, CLK held at 0 in reset, then from 0 to VDDL through 100 ohm; SMP pulses counted and CLMP and BYP releases timed after RST_N | 39 to 48 s |
 | logic | pocketldo | ldo_seq in Icarus (no corners) | under 1 s |
 | flow | pocketldo | ldo_seq through the OpenROAD flow (no corners) | about 90 s |
 | clamp_amp_loop | clamp_amp | drawn clamp alone in its unity-gain loop | 1 s |
@@ -246,7 +249,7 @@ sign-off", since only `signoff run` signs off.
 | shift_pulse | level_shift | drawn shifter passing a 20 ns pulse from sg13g2_buf_2 | 3 s |
 
 The times of regulate, trim, load_step, startup, hold_offset, divider, shift_gap and logic_clock
-are those of the CI run at a9f54a2 (run folders' file times, eight runs sharing 8 cores), model's from the run at
+are those of the CI run at d3f7ea9 (run folders' file times, eight runs sharing 8 cores), model's from the run at
 35632c8 and the flow's from doc/design_notes.rst. The others were measured at tt on 8 cores at a
 load of 1 to 3, with `signoff sim signoff/pocketldo.toml BENCH --corner tt --samples 0 --out DIR`
 (the block benches with their own configurations, under a load of 5 to 10).
