@@ -455,7 +455,8 @@ A later transient's sequencer outputs
    shim keeps, across the transients of one session, the last value it passed on for each output
    and passes on only changes from it, while d_cosim starts each transient's outputs at 0. The run
    before ended inside the first 1024 clocks with BYP and CLMP high, so in the check, held in
-   reset, they stayed at 0. A hand run of ldo_logic alone at tt showed it: a 22 us transient that
+   reset, they stayed at 0. A hand run of ldo_logic alone at tt (the kit's buffer netlists, on the
+   schematic) showed it: a 22 us transient that
    ended with CLMP released and BYP high, then a 3 us transient in reset, read CLMP and SMP high
    and BYP at 0. (This note first read the cause as a reset that did not reach the model.) Fix:
    the ramp check is the first transient. startup's and trim's later transients follow runs that
@@ -562,13 +563,14 @@ Sequencer view unreset without a clock in reset
    sequencer on rst_n OR that marker, so with RST_N low the marker's edge resets it and RST_N's
    level holds it, without a clock. ldo_seq, the RTL the flow builds, is unchanged. In the
    clean-clone CI run at d3f7ea9 logic_clock gave 1023.3 and 1535.3 clock periods at every corner
-   (rows logic_clamp_release and logic_bypass_release), startup settled in 11.4, 15.0 and 9.5 us
-   at tt, slow_cold and fast_hot, and the fault ldo_seq_reset_by_edge, which plants the old reset,
+   (rows logic_clamp_release and logic_bypass_release, schematic buffers), startup settled in
+   11.4, 15.0 and 9.5 us at tt, slow_cold and fast_hot (extracted blocks, schematic buffers), and the fault ldo_seq_reset_by_edge, which plants the old reset,
    was caught at 0.069 clock periods. The whole-circuit fixture keeps its clock at 0 while RST_N
    is low, through a latch and a gate on the event oscillator, so its clock starts on the first
    whole pulse after RST_N. With the oscillator's phase the first clock edge after each of the
    fixture benches' reset edges (10 ns, 3 us, 10.01 us) falls where it fell before, 25 ns, 3.005
-   us and 10.025 us (a hand run of the gate alone gave 10.0255 us at half of VDDL). In the CI run
+   us and 10.025 us (a hand run of the gate's event models alone, no transistors, gave 10.0255 us
+   at half of VDDL). In the CI run
    at d3f7ea9 no figure of the datasheet moved from the run at a9f54a2 by more than 0.2% (ripple
    3.418 to 3.424 uV at tt, function_typ 1.575 to 1.574 mV).
 
