@@ -10,7 +10,7 @@ CONFIG := signoff/pocketldo.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all netlists logic layout test regulate signoff crossings datasheet clean
+.PHONY: all netlists logic layout latchup test regulate signoff crossings datasheet clean
 
 all: netlists logic layout
 
@@ -21,6 +21,7 @@ help:
 	@echo "make netlists    SPICE netlists of the leaf schematics in build/netlist"
 	@echo "make logic       the sequencer's ngspice library (vlnggen) in build/logic"
 	@echo "make layout      GDS of the drawn cells in build/layout"
+	@echo "make latchup     LU.b on every part of each drawn cell's N+ diffusion (layout/lu_b.drc)"
 	@echo "make test        tests of the project's own scripts (tests/all.tcl)"
 	@echo "make regulate    the regulate bench at tt, which prints its figures"
 	@echo "make signoff     signoff run $(CONFIG), the whole circuit's sign-off"
@@ -72,6 +73,13 @@ build/layout/%.gds: layout/%.tcl
 	    || { cat $*.log; exit 1; }
 	@test -s $@ || { cat $(@D)/$*.log; echo "magic left no $@"; exit 1; }
 	$(PYTHON_EXE) -c "$$RESISTOR_LAYERS" $@
+
+# The kit's deck flags LU.b only on an N+ shape that no tie comes near, so every part of it is
+# checked here too; every cell is run before the target fails.
+latchup: layout
+	@status=0; for cell in $(LAYOUTS); do \
+	    klayout -b -r layout/lu_b.drc -rd input=build/layout/$$cell.gds -rd top=$$cell || status=1; \
+	done; exit $$status
 
 test:
 	tclsh tests/all.tcl

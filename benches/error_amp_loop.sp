@@ -26,6 +26,12 @@ lbreak vout inp 1e9
 cinject inp inject 1
 vinject inject 0 dc 0 ac 1
 
+* Without a shunt, the 0.1 mA operating point at slow_cold converges or not by the order of the
+* extracted devices: of eight shuffled orders of the drawn amplifier and pass device, four fell
+* back to a transient op that left VOUT 419 mV off. 1 pS from every node makes all eight converge
+* and moves that VOUT by 2 uV.
+.options rshunt=1e12
+
 .control
 set noaskquit
 

@@ -279,6 +279,15 @@ Latch-up spacing in the error amplifier's PMOS row
    with its ties only in the ring, which left some p+ up to 30 um from a tie. Fix: a well-tie
    column after M3 and M4.
 
+Latch-up spacing of the NMOS in error_amp and ea_quiet
+   Symptom: checked on every part of the N+ diffusion, LU.b found four parts of error_amp's
+   M9/M10 and seven of ea_quiet's input pair more than 20 um from a substrate tie, while the
+   kit's deck passed both. Cause: both had their substrate ties only in the ring. M9/M10's 64 um
+   channels left their middles about 30 um from it, and the pair's upper ends were about 22 um
+   away. The kit's deck reports only a shape that no grown tie touches at all. Fix: a tie column
+   between M9/M10's middle fingers, and a tie under the pair's VSS rail. ``make latchup``
+   (layout/lu_b.drc) checks every part of every drawn cell in CI, and finds none.
+
 Thick-oxide sliver between two rings
    Symptom: TGO.f, a 0.84 um band of thick oxide between the NMOS and PMOS rings of error_amp.
    Cause: MASKHINTS_THKOX was set twice, and a second ``property`` call replaces the first. Fix:
@@ -599,6 +608,16 @@ One loop seed without an operating point
    loop bench, 1 pS from every node. The seeded loop rows then had all 18 figures, and the
    unseeded figures were unchanged to four digits (phase margin 84.331 deg at fast_hot, gain
    margin 17.732 dB at tt, loop_level -12.430 dB at slow_cold).
+
+Drawn amplifier's operating point hung on the extracted device order
+   Symptom: with M9/M10 split by the tie column, error_amp_loop at slow_cold fell back to
+   ngspice's transient op at 0.1 mA, left VOUT 419 mV off and voided the margins. Cause: the
+   extracted devices and their sizes were unchanged, only their order in the netlist moved, and
+   the operating point converged for some orders only: of eight shuffled orders of the amplifier
+   and pass device, four failed. Fix: ``.options rshunt=1e12`` in the bench, as in loop. All eight
+   orders then converge, VOUT at 0.1 mA moves by 2 uV, and the phase margin stays 85.3 deg at
+   fast_hot (``signoff sim signoff/error_amp.toml error_amp_loop``, extracted error_amp and
+   pass_device).
 
 CI time with every block extracted
    Symptom: the first clean-clone CI run with every block drawn took 1903 s against 1800 s, and

@@ -137,8 +137,8 @@ Review of the first circuit
 
 The landed whole circuit was read again at its corners, netlists and CI run logs, with a few cases
 simulated. Cases T1 to T10 were mended in the circuit or the benches, T11 once the divider was
-drawn, and T12 and T13 in the sequencer's ngspice view. Figures are from ``signoff sim`` on the
-extracted sample_core and clamp_amp unless marked schematic.
+drawn, T12 and T13 in the sequencer's ngspice view, and T14 in two drawn blocks. Figures are from
+``signoff sim`` on the extracted sample_core and clamp_amp unless marked schematic.
 
 .. list-table::
    :header-rows: 1
@@ -240,6 +240,12 @@ extracted sample_core and clamp_amp unless marked schematic.
      - high
      - A power-up edge resets it; bench clocks start at RST_N.
      - ``logic_clamp_release``, ``logic_bypass_release``, ``startup``.
+   * - T14
+     - Parts of error_amp's M9/M10 and of ea_quiet's input pair lay more than 20 um from a
+       substrate tie (LU.b), which the kit's deck passes when another part of the shape is near one.
+     - medium
+     - A tie column between M9/M10's middle fingers and a tie under the pair's VSS rail.
+     - ``make latchup`` in CI, on every drawn cell.
 
 Review of the third-step plan
 -----------------------------

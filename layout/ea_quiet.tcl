@@ -298,6 +298,11 @@ foreach y {22.92 24.32} {
 }
 rect metal1 0 [expr {$rail_pair - 0.2}] $ring_right [expr {$rail_pair + 0.2}]
 
+# LU.b: no part of an NMOS more than 20 um from a substrate tie. The ring alone leaves the
+# pair's upper ends about 22 um away, so a tie on VSS runs under the pair's rail to its end.
+rect hvpsd 0 [expr {$rail_pair - 0.15}] $pair_right [expr {$rail_pair + 0.15}]
+rect hvpsc 0.3 [expr {$rail_pair - 0.08}] [expr {$pair_right - 0.3}] [expr {$rail_pair + 0.08}]
+
 # The band between the pair and the mirror is left empty for the choppers of F1, F2 and the mirror.
 
 # ---- R9 and R10: 23 strips of 30 um each, S9 and S10 in at the top, VSS out at the bottom

@@ -150,6 +150,16 @@ set x [row n 1.5 $yb {
     16 8 BNB VSS BNC
     64 8 Y1 VSS X
     64 8 COMP VSS X
+}]
+
+# LU.b: no part of an NMOS more than 20 um from a substrate tie. The ring alone leaves the middle of
+# the 64 um channels about 30 um away, so a tie column on VSS splits M9/M10 at their centre.
+set x_tie [expr {$x + 1.0}]
+rect hvpsd [expr {$x_tie - 0.15}] $yb [expr {$x_tie + 0.15}] [expr {$yb + 64.0}]
+rect hvpsc [expr {$x_tie - 0.08}] [expr {$yb + 0.3}] [expr {$x_tie + 0.08}] [expr {$yb + 63.7}]
+rect metal1 [expr {$x_tie - 0.13}] 0.0 [expr {$x_tie + 0.13}] [expr {$yb + 63.7}]
+
+set x [row n [expr {$x_tie + 1.0}] $yb {
     64 8 COMP VSS X
     64 8 Y1 VSS X
     40 1 X Y1 BNC

@@ -191,8 +191,8 @@ Build the netlists and the sequencer library, then run the whole circuit at the 
     make regulate
 
 Run the tests of the project's own code (the regulation figures and their settling estimate, the
-trim procedure on a synthetic part, the logic bench's log reader and the flow bench's report
-reader), on inputs with known answers:
+trim procedure on a synthetic part, the logic bench's log reader, the flow bench's report reader
+and the latch-up check on small drawn cells), on inputs with known answers:
 
     make test
 
@@ -305,12 +305,17 @@ is the sequencer's four sg13g2_buf_2 buffers, which run as the kit's transistor 
 routes between blocks, which spice/ldo_analog.spice and spice/ldo_top.spice carry as wire
 estimates with their lengths.
 
+The kit's DRC deck, which signoff runs, reports LU.b only for an N+ diffusion shape that no
+substrate tie comes within 20 um of, so a long channel with one end near a tie passes there.
+`make latchup` (layout/lu_b.drc) checks every part of the N+ diffusion outside the n-wells of each
+drawn cell against the same 20 um, and CI runs it. Every cell passes it.
+
 | cell | contents | row of its own configuration | area (drawn bounding box) |
 |---|---|---|---|
 | trim_divider | 31 tap units of 18 x 10.35 um in one column with a dummy at each end, the end sections as eleven equal 7.5 um pieces side by side, the tap tree in two columns in one n-well on VREF, the five inverters below it | divider_step | 74,432 um2, of which rppd bodies 27,974 um2 |
 | sample_core | S1, S2, S3, dummies and bypass PMOS in one n-well on CLO with guard rings; C_hold as a 7 x 7 cmim array, the 2.5 pF on VSCALE beside it; rhigh reached at both ends | hold_offset_core | 56,911 um2 |
 | clamp_amp | input pair and PMOS mirror as D A B B A D with dummies, tail split around its bias device, substrate ring, 36 x 36 um cmim | clamp_amp_phase_margin | 3,865 um2 |
-| error_amp | input pair D A B B A D with dummies, M3/M4, M7/M8 and M9/M10 as A B B A, bias units in one row of equal fingers, NMOS rows in a substrate ring and PMOS rows in an n-well ring; Cc as two 56 um cmim units beside M8, the Metal5 plate on VOUT | error_amp_phase_margin | 20,031 um2 |
+| error_amp | input pair D A B B A D with dummies, M3/M4, M7/M8 and M9/M10 as A B B A, a substrate tie column between M9/M10's middle fingers, bias units in one row of equal fingers, NMOS rows in a substrate ring and PMOS rows in an n-well ring; Cc as two 56 um cmim units beside M8, the Metal5 plate on VOUT | error_amp_phase_margin | 20,031 um2 |
 | pass_device | pass PMOS as one column of 8 fingers of 250 um (8 extracted devices), n-well and substrate rings; C_out as 5 x 4 cmim units of 70.7 um; VIN and VOUT straps of TopMetal1 and TopMetal2, 0.072 and 0.12 ohm at 100 C | pass_drop | 118,968 um2 |
 | ldo_bias | mirror rows D N2 N2 N2 N2 N1 N2 N2 N2 N2 D and D O1 O1 P1 P2 O2 O1 O1 D, the rppd as five equal strips | bias_start_time | 2,082 um2 |
 | gate_clamp | sense switch, sense device, second switch and diode in one n-well on VIN, the rppd sense load as five strips over it | clamp_limit | 469 um2 |
@@ -353,7 +358,7 @@ build/signoff.
 - ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's vlnggen), Icarus Verilog
 - xschem, Tcl 8.6 with tcllib, GNU make
 - OpenROAD-flow-scripts under FLOW_HOME, with its OpenROAD, Yosys and KLayout, for the flow bench
-- Magic 8.3 and KLayout's Python module ($PYTHON_EXE), for the drawn core; netgen, which signoff
-  runs for LVS
+- Magic 8.3 and KLayout's Python module ($PYTHON_EXE), for the drawn core; KLayout in batch mode,
+  for `make latchup`; netgen, which signoff runs for LVS; patch, for one test
 - the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk)
 - gnuplot with its pngcairo terminal, for `make datasheet` only
