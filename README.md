@@ -51,9 +51,9 @@ Two-stage loop, and signoff/pending). The figures below are those of the single-
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit d3f7ea9, on
-2026-12-25, which took 2651 s on 8 cores and closed with 196 passed, 0 failed (`signoff run
-signoff/pocketldo.toml` 2346 s of that, its planted faults 128 s). pocketldo and the eight block
+The figures below come from one run of `.ci/run` on a clean clone of commit ac99f63, on
+2026-12-26, which took 3189 s on 8 cores and closed with 207 passed, 0 failed (`signoff run
+signoff/pocketldo.toml` 2777 s of that, its planted faults 128 s). pocketldo and the eight block
 configurations of the macro end SIGNOFF PASS; ea_quiet and ssf end SIGNOFF OPEN on the kit's
 MIM.gR alone. In that run every whole-circuit bench drives CLK from 0 to VDDL with 1 ns edges
 through 100 ohm, as the chip does, held at 0 while RST_N is low, which made those benches about
@@ -75,7 +75,7 @@ fast_hot corners unless a row names fewer, and over the fixed mismatch seeds whe
 | function_typ: untrimmed VOUT error at code 16 | at most 12 mV | 1.57 mV | tt |
 | function: the same at every corner | at most 30 mV | 3.94 mV | fast_hot |
 | vout_trimmed: VOUT error after trim, reference at -1% and +1% | at most 6 mV | 2.20 mV | slow_cold, VREF 1.3365 V |
-| vout_trimmed_mismatch: the same with 6 seeds at tt | at most 6 mV | 1.54 mV | seed 5, VREF 1.3365 V |
+| vout_trimmed_mismatch: the same with 6 seeds at tt | at most 6 mV | 2.22 mV | seed 4, VREF 1.3365 V |
 | untrimmed_spread (stretch) | at most 30 mV | 13.9 mV | fast_hot, VREF 1.3635 V |
 | trim_range, 6 seeds | at least 2.5% | 2.528% | slow_cold, seed 2 |
 | trim_step, 6 seeds | at most 2 mV | 1.966 mV | fast_hot, seed 1 |
@@ -109,14 +109,14 @@ The project's own rows, from the design reviews, and the row of each block's own
 | overshoot, 10 to 0.1 mA in 1 us | at most 60 mV | 38.7 mV | fast_hot |
 | load_kick: VOUT against an edge's direction | at most 10 mV | 1.1 mV | slow_cold |
 | load_settle: from 5 us after each edge | at most 5 mV | 0.002 mV | fast_hot |
-| undershoot, overshoot, load_kick, load_settle, 6 seeds at tt | 80, 60, 10, 5 mV | 32.5, 34.9, 1.2, 0.001 mV | seeds 6, 5, 3, 1 |
+| undershoot, overshoot, load_kick, load_settle, 6 seeds at tt | 80, 60, 10, 5 mV | 32.6, 34.2, 0.82, 0.001 mV | seeds 4, 6, 5, 1 |
 | gain_margin, 0.1 and 10 mA | at least 10 dB | 17.7 dB | tt |
 | loop_level: largest loop gain beyond 4 x crossover | at most -10 dB | -12.4 dB | slow_cold |
 | loop_crossings | 1 | 1 | every corner |
 | buffer_gm_ratio: gm of the cascode under PG over the input device's | at least 3.2 | 4.24 | slow_cold |
-| phase_margin, gain_margin, loop_level, 6 seeds at every corner | 45 deg, 10 dB, -10 dB | 84.1 deg, 17.5 dB, -12.4 dB | fast_hot, tt, slow_cold |
+| phase_margin, gain_margin, loop_level, 6 seeds at every corner | 45 deg, 10 dB, -10 dB | 84.2 deg, 17.4 dB, -12.4 dB | fast_hot, tt, slow_cold |
 | rail_rejection: psr_100k held as a project row | at least 25 dB | 40.3 dB | slow_cold |
-| ea_load_offset, 30 seeds | at most 2 mV | 1.38 mV | tt, seed 20 |
+| ea_load_offset, 30 seeds | at most 2 mV | 1.14 mV | tt, seed 30 |
 | clamp_engaged: VOUT error at 10 mA with the gate clamp on | at most 12 mV | 1.17 mV | fast_hot |
 | divider_area: the drawn divider's rppd bodies | at most 30,000 um2 | 27,974 um2 | every corner |
 | divider_heads: head share of the worst divider section | at most 3% | 2.95% | fast_hot |
